@@ -1,20 +1,48 @@
 CONFIG := signoff/kenduo.toml
+CONFIGS := signoff/kenduo_core.toml signoff/kenduo.toml
+CROSSINGS_CONFIG := crossings/kenduo_crossings.toml
+CROSSINGS := slow_cold_high_vdd fast_hot_low_vdd slow_passives_low fast_passives_high
+BENCHES := conv offset test startup cmfb noise lo_chain
 BENCH ?= conv
 CORNER ?= tt
 
-.PHONY: conv sim test unit rtl signoff clean
+.PHONY: conv conv-samples sim crossings test unit rtl signoff clean
 
-# main job: the conv bench at the typical corner
-conv: rtl
+# main job: the conv bench at the typical corner, nominal
+conv: rtl layout
+	signoff sim $(CONFIG) conv --corner tt --samples 0
+
+# the rejection row's mismatch samples at the typical corner
+conv-samples: rtl layout
 	signoff sim $(CONFIG) conv --corner tt
 
 # one bench at one corner, e.g. make sim BENCH=cmfb CORNER=slow
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# what CI runs
-test:
-	.ci/run
+# every bench once at the crossings of the ranges, 10 samples where a row has any;
+# a row missed at a crossing is printed and the next crossing still runs
+crossings: rtl layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim $(CROSSINGS_CONFIG) $(BENCHES) --corner $$corner --samples 10 \
+	    --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
+	done
+
+# what CI runs after .ci/run has installed the tools: unit tests, then every configuration whole
+test: rtl layout
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	@echo "pending (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/$$name.failed; \
+	  { signoff run $$config || touch build/$$name.failed; } | tee build/$$name.log; \
+	  python3 scripts/bench_cpu.py build/signoff/$$name || status=1; \
+	  [ ! -e build/$$name.failed ] || status=1; \
+	done; \
+	exit $$status
 
 # test logic for the d_cosim benches
 rtl: build/rtl/test_ctrl.vvp
@@ -26,7 +54,7 @@ build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:

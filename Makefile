@@ -1,8 +1,9 @@
 CONFIG := signoff/kenduo.toml
 BENCH ?= conv
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: conv sim test unit rtl signoff clean
+.PHONY: conv sim test unit rtl layout signoff clean
 
 # main job: the conv bench at the typical corner
 conv: rtl
@@ -22,6 +23,13 @@ rtl: build/rtl/test_ctrl.vvp
 build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn mixer core
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py $@
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

@@ -21,9 +21,9 @@ PAD_CUT = (0.44, 0.61)
 PAD_LI = (0.34, 0.71)
 PAD_MET1 = (0.38, 0.67)
 PAD_NPC = (0.26, 0.79)
-DUMMY_BRIDGE = (0.13, 0.3)
 
 STRAP = 0.29
+DUMMY_SPACE = 0.1
 TAP = 0.41
 TAP_SPACE = 0.395
 
@@ -71,7 +71,7 @@ class Drawing:
 
 
 class Strip:
-    """One diffusion strip of fingers with a shorted dummy at each end.
+    """One diffusion strip of fingers with a field-poly dummy beyond each end.
 
     regions are the nets of the source and drain columns, gates the nets of the
     fingers between them, and pads maps a finger to the side and column of its
@@ -85,27 +85,23 @@ class Strip:
         self.length = device["length"]
         self.regions = regions
         self.gates = gates
-        self.x0 = x0
+        self.widths = {i: (wide or {}).get(i, DIFFUSION) for i in range(len(regions))}
         self.lefts = {}
-        x = x0
-        for index in range(-1, len(regions) + 1):
+        x = x0 + DIFFUSION + self.length
+        for index in range(len(regions)):
             self.lefts[index] = x
-            x += (wide or {}).get(index, DIFFUSION) + self.length
-        self.x1 = x - self.length
-        self.widths = {i: (wide or {}).get(i, DIFFUSION) for i in self.lefts}
+            x += self.widths[index] + self.length
+        self.x0 = x0
+        self.x1 = x + DIFFUSION
         self.straps = []
         self.pad_straps = []
-        end_down = regions[0] in down
-        assert end_down == (regions[-1] in down)
-        self.dummy_side = "down" if end_down else "up"
         self.draw(pads, down)
 
     def column(self, index):
-        """Centre of region column index; -1 and len(regions) are the dummy columns."""
         return self.lefts[index] + self.widths[index] / 2
 
     def gate(self, index):
-        """Left edge of finger index; -1 and len(gates) are the dummies."""
+        """Left edge of the finger right of column index."""
         return self.lefts[index] + self.widths[index]
 
     def edge(self, side, offset):
@@ -113,19 +109,21 @@ class Strip:
 
     def draw(self, pads, down):
         d = self.drawing
-        d.box("diff", self.x0, self.y0, self.x1, self.y1)
-        d.box("nsdm", self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        left = self.lefts[0]
+        right = self.gate(len(self.regions) - 1)
+        d.box("diff", left, self.y0, right, self.y1)
+        d.box("nsdm", left - 0.125, self.y0 - 0.125, right + 0.125, self.y1 + 0.125)
 
         # regions, each with its strap
         for index, net in enumerate(self.regions):
             x = self.column(index)
             self.contacts(index)
-            half = self.widths[index] / 2 - 0.005
+            half = self.widths[index] / 2 - 0.035
             d.box("met1", x - half, self.y0, x + half, self.y1)
             side = "down" if net in down else "up"
             self.straps.append((net, x, side, self.edge(side, 0)))
 
-        # fingers
+        # fingers, and a dummy at each end clear of the diffusion
         pad_gates = {}
         for finger, (side, column) in pads.items():
             pad_gates.setdefault((side, column), []).append(finger)
@@ -134,58 +132,42 @@ class Strip:
             for finger in fingers:
                 assert finger in (column - 1, column)
                 extent[finger] = side
-        for finger, net in enumerate(self.gates):
+        for finger in range(len(self.gates)):
             x = self.gate(finger)
             low = self.edge("down", PAD[1]) if extent.get(finger) == "down" else self.y0 - 0.13
             high = self.edge("up", PAD[1]) if extent.get(finger) == "up" else self.y1 + 0.13
             d.box("poly", x, low, x + self.length, high)
+        for x in (left - DUMMY_SPACE - self.length, right + DUMMY_SPACE):
+            d.box("poly", x, self.y0 - 0.13, x + self.length, self.y1 + 0.13)
 
         for (side, column), fingers in pad_gates.items():
             net = self.gates[fingers[0]]
             assert all(self.gates[f] == net for f in fingers)
             x = self.column(column)
             assert len(fingers) == 2 or self.widths[column] == DIFFUSION
-            left = min([self.gate(f) for f in fingers] + [x - 0.135])
-            right = max([self.gate(f) + self.length for f in fingers] + [x + 0.135])
-            self.pad(side, x, left, right)
+            low = min([self.gate(f) for f in fingers] + [x - 0.135])
+            high = max([self.gate(f) + self.length for f in fingers] + [x + 0.135])
+            self.pad(side, x, low, high)
             d.box("met1", x - STRAP / 2, self.edge(side, PAD_MET1[0]), x + STRAP / 2, self.edge(side, PAD_MET1[1]))
             self.pad_straps.append((net, x, side, self.edge(side, PAD_MET1[0])))
 
-        # shorted dummies, gate and outer column tied to the end column by li
-        side = self.dummy_side
-        for finger, column, end in ((-1, -1, 0), (len(self.gates), len(self.regions), len(self.regions) - 1)):
-            x = self.gate(finger)
-            outer = self.column(column)
-            inner = self.column(end)
-            self.contacts(column, metal=False)
-            low, high = (self.edge("down", PAD[1]), self.y1 + 0.13) if side == "down" else (self.y0 - 0.13, self.edge("up", PAD[1]))
-            d.box("poly", x, low, x + self.length, high)
-            self.pad(side, outer, min(outer - 0.135, x), max(outer + 0.135, x + self.length), metal=False)
-            d.box("li", outer - 0.085, self.edge(side, 0), outer + 0.085, self.edge(side, PAD_LI[0]))
-            d.box("li", inner - 0.085, self.edge(side, 0), inner + 0.085, self.edge(side, DUMMY_BRIDGE[1]))
-            d.box("li", min(outer, inner) - 0.085, self.edge(side, DUMMY_BRIDGE[0]),
-                  max(outer, inner) + 0.085, self.edge(side, DUMMY_BRIDGE[1]))
+        for side in {side for side, _ in pad_gates}:
+            d.box("npc", self.x0, self.edge(side, PAD_NPC[0]), self.x1, self.edge(side, PAD_NPC[1]))
 
-        for side in ("down", "up"):
-            if any(s == side for s, _ in pad_gates) or side == self.dummy_side:
-                d.box("npc", self.x0 - 0.2, self.edge(side, PAD_NPC[0]), self.x1 + 0.2, self.edge(side, PAD_NPC[1]))
-
-    def contacts(self, index, metal=True):
+    def contacts(self, index):
         d = self.drawing
         x = self.column(index)
         half = max(0.085, self.widths[index] / 2 - 0.065)
         d.cuts("licon", x - half, self.y0 + 0.06, x + half, self.y1 - 0.06, 0.17, 0.17)
         d.box("li", x - half, self.y0 - 0.02, x + half, self.y1 + 0.02)
-        if metal:
-            d.cuts("mcon", x - half, self.y0 + 0.06, x + half, self.y1 - 0.06, 0.17, 0.19)
+        d.cuts("mcon", x - half, self.y0 + 0.06, x + half, self.y1 - 0.06, 0.17, 0.19)
 
-    def pad(self, side, x, left, right, metal=True):
+    def pad(self, side, x, left, right):
         d = self.drawing
         d.box("poly", left, self.edge(side, PAD[0]), right, self.edge(side, PAD[1]))
-        d.box("licon", x - 0.085, self.edge(side, PAD_CUT[0]), x + 0.085, self.edge(side, PAD_CUT[1]))
+        for layer in ("licon", "mcon"):
+            d.box(layer, x - 0.085, self.edge(side, PAD_CUT[0]), x + 0.085, self.edge(side, PAD_CUT[1]))
         d.box("li", x - 0.085, self.edge(side, PAD_LI[0]), x + 0.085, self.edge(side, PAD_LI[1]))
-        if metal:
-            d.box("mcon", x - 0.085, self.edge(side, PAD_CUT[0]), x + 0.085, self.edge(side, PAD_CUT[1]))
 
 
 def mirror_nets(nets, swap):
@@ -410,7 +392,10 @@ def main(path):
 
     # channel C: LOQ track (N left, P right) and the tails
     channel = Channel(d)
-    tail_span = 16.6
+    r_gap = 2.0
+    r_tails = 3.0
+    r_outer = r_gap / 2 + 2 * 6.2 + r_tails
+    tail_span = r_outer - 6.2 + 2.2 + 0.2
     loq_span = -q_rows[0].column(2) + 0.3
     channel.track("LOQ_N", -loq_span, -1.3, *c1)
     channel.track("LOQ_P", 1.3, loq_span, *c1)
@@ -436,9 +421,6 @@ def main(path):
 
     # degeneration resistors: tail heads face each other, so each tail sees the same neighbours
     source_heads = []
-    r_gap = 2.0
-    r_tails = 3.0
-    r_outer = r_gap / 2 + 2 * 6.2 + r_tails
     for left_net, right_net, x0 in (("sb_n", "tail_b", -r_outer), ("tail_a", "sa_p", -r_gap / 2 - 6.2)):
         left = resistor(d, x0, r_y, left_net, right_net)
         right = resistor(d, -x0 - 6.2, r_y, rf_swap.get(right_net, right_net), rf_swap.get(left_net, left_net))

@@ -1,5 +1,13 @@
 kenduo conversion gain, 1.22 GHz rejection and supply current
 .include circuits/kenduo.spice
+.include circuits/bias.spice
+.include circuits/lo_ppf.spice
+.include circuits/lo_buffer.spice
+.include circuits/lo_force.spice
+.include circuits/rf_input.spice
+.include circuits/mixer_core.spice
+.include circuits/load_cmfb.spice
+.include circuits/strongarm.spice
 .param vdd=1.8
 .param frf=2.42g
 .options num_threads=1

@@ -48,7 +48,6 @@ class Drawing:
         self.cell.shapes(index).insert(db.Text(text, snap(x), snap(y)))
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """Fill a rectangle with a centred array of square cuts."""
         pitch = size + space
         columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
@@ -60,9 +59,6 @@ class Drawing:
                 y = bottom + j * pitch
                 self.box(layer, x, y, x + size, y + size)
 
-    def via1(self, x0, y0, x1, y1):
-        self.cuts("via1", x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.15, 0.17)
-
     def via2(self, x0, y0, x1, y1):
         self.cuts("via2", x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.2, 0.2)
 
@@ -71,12 +67,8 @@ class Drawing:
 
 
 class Strip:
-    """One diffusion strip of fingers with a field-poly dummy beyond each end.
-
-    regions are the nets of the source and drain columns, gates the nets of the
-    fingers between them, and pads maps a finger to the side and column of its
-    gate contact. Columns whose net is in down are strapped downward.
-    """
+    """A row of fingers: regions are the column nets, gates the finger nets, and
+    pads gives each finger the side and column of its gate contact."""
 
     def __init__(self, drawing, x0, y0, device, regions, gates, pads, down, wide=None):
         self.drawing = drawing
@@ -101,7 +93,6 @@ class Strip:
         return self.lefts[index] + self.widths[index] / 2
 
     def gate(self, index):
-        """Left edge of the finger right of column index."""
         return self.lefts[index] + self.widths[index]
 
     def edge(self, side, offset):
@@ -123,7 +114,8 @@ class Strip:
             side = "down" if net in down else "up"
             self.straps.append((net, x, side, self.edge(side, 0)))
 
-        # fingers, and a dummy at each end clear of the diffusion
+        # fingers; the dummies stay off the diffusion because Magic gives a shorted
+        # diffusion dummy its whole net's junction area in the extracted netlist
         pad_gates = {}
         for finger, (side, column) in pads.items():
             pad_gates.setdefault((side, column), []).append(finger)
@@ -178,14 +170,13 @@ def mirror_pads(pads, fingers, regions):
     return {fingers - 1 - finger: (side, regions - 1 - column) for finger, (side, column) in pads.items()}
 
 
-def tap(drawing, x0, y0, x1, y1, metal=True):
+def tap(drawing, x0, y0, x1, y1):
     x0, x1 = min(x0, x1), max(x0, x1)
     drawing.box("tap", x0, y0, x1, y1)
     drawing.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     drawing.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
     drawing.box("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
-    if metal:
-        drawing.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+    drawing.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
 
 
 def via_column(drawing, x, y0, y1):
@@ -193,7 +184,7 @@ def via_column(drawing, x, y0, y1):
 
 
 class Channel:
-    """Horizontal met2 tracks crossed by vertical met1 straps."""
+    """met2 tracks crossed by met1 straps, with vias where the nets agree."""
 
     def __init__(self, drawing):
         self.drawing = drawing
@@ -213,11 +204,8 @@ class Channel:
 
 
 def twist(channel, lower, upper, first, second, x0, x1, jog=0.15, land=(0.45, 0.82)):
-    """Two tracks that change places at the axis.
-
-    first runs on the lower track left of the axis and on the upper track right
-    of it, through a met2 jog; second crosses over it on met3.
-    """
+    """first goes from the lower track to the upper one on a met2 jog at the axis,
+    and second crosses over it on met3."""
     d = channel.drawing
     channel.track(first, x0, jog, *lower)
     d.box("met2", -jog, lower[0], jog, upper[1])
@@ -231,10 +219,7 @@ def twist(channel, lower, upper, first, second, x0, x1, jog=0.15, land=(0.45, 0.
 
 
 def resistor(drawing, x0, y0, left, right, width=20.0, length=1.8, head=2.2):
-    """A res_high_po with its current along x and a contact head at each end.
-
-    Each head carries li, met1, met2 and met3, and returns its met3 extent.
-    """
+    """A res_high_po along x; returns the met3 extent over each head."""
     d = drawing
     x1 = x0 + 2 * head + length
     d.box("poly", x0, y0, x1, y0 + width)
@@ -278,7 +263,7 @@ def main(path):
     top = 77.3
     half_width = 23.5
 
-    # i pair: units of two fingers around a drain, p n n p from the axis outward on the left
+    # i pair: units of two fingers around a drain, p n n p left of the axis and n p p n right of it
     left_units = ["x_p", "x_n", "x_n", "x_p"]
     units = left_units + [lo_swap[net] for net in reversed(left_units)]
     regions = ["VSS"]
@@ -291,6 +276,7 @@ def main(path):
     for column in range(1, len(regions), 2):
         pads[column - 1] = ("down", column)
         pads[column] = ("down", column)
+    # the centre source is 1.5 um wide to make room for the LOI and x crossings at the axis
     centre = len(regions) // 2
     wide = {centre: 1.5}
     width = (len(regions) + 2) * DIFFUSION + 1.2 + (len(gates) + 2) * SWITCH["length"]
@@ -303,6 +289,8 @@ def main(path):
     q_pads = {0: ("down", 1), 2: ("down", 3), 5: ("down", 5), 7: ("down", 7),
               1: ("up", 2), 3: ("up", 4), 4: ("up", 4), 6: ("up", 6)}
     q_width = (len(q_regions) + 2) * DIFFUSION + (len(q_gates) + 2) * SWITCH["length"]
+    # 1.8 um off the axis leaves room for the LOQ crossing and puts every q strap
+    # between two drain straps of the i pair
     q_inner = 1.8
     q_rows = [
         Strip(d, -q_inner - q_width, q_y, SWITCH, q_regions, q_gates, q_pads, {"x_p", "x_n"}),
@@ -310,7 +298,8 @@ def main(path):
               mirror_pads(q_pads, len(q_gates), len(q_regions)), {"x_p", "x_n"}),
     ]
 
-    # rf pairs: pair A (sa) and pair B (sb) interleaved, two strips a side
+    # rf pairs: pair A (sa) and pair B (sb) interleaved, two strips a side, gates
+    # contacted above the strip only
     def rf_strip(first):
         second = {"sa_p": "sb_n", "sb_n": "sa_p"}[first]
         gate = {"sa_p": "GRF_P", "sb_n": "GRF_N"}

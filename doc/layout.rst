@@ -273,6 +273,11 @@ The figures below were run outside CI. Extracted means signoff/kenduo.toml with 
      - 44.6 dB
      - 44.2 dB
      -
+   * - the same, 10 mismatch samples (worst)
+     - tt
+     - 30.97 dB
+     - 30.66 dB
+     -
    * - supply current (conv.idd_ma)
      - tt
      - 6.047 mA
@@ -294,4 +299,4 @@ The figures below were run outside CI. Extracted means signoff/kenduo.toml with 
      - 110.6 s
      -
 
-Commands: ``signoff sim signoff/kenduo.toml conv --corner CORNER --samples 0 --schematic`` (schematic) and ``signoff sim signoff/kenduo.toml conv --corner CORNER --samples 0`` (extracted), at commit dfaf4e0, one ngspice thread. The times are those that scripts/bench_cpu.py reports for the two tt runs. ``signoff run signoff/kenduo_core.toml -j 2`` at commit 07763b4 gave the same conversion gains for core_conversion_gain and ended SIGNOFF PASS.
+Commands: ``signoff sim signoff/kenduo.toml conv --corner CORNER --samples 0 --schematic`` (schematic) and ``signoff sim signoff/kenduo.toml conv --corner CORNER --samples 0`` (extracted), at commit dfaf4e0, one ngspice thread. The mismatch row came from ``signoff sim signoff/kenduo.toml conv --corner tt``, which draws the row's 10 samples, at commit cec36a9 (before the layout key, so on the schematic) and with ``--samples 10`` at commit 6765631 (extracted). The times are those that scripts/bench_cpu.py reports for the two tt runs. ``signoff run signoff/kenduo_core.toml -j 2`` at commit 07763b4 gave the same conversion gains for core_conversion_gain and ended SIGNOFF PASS.

@@ -4,9 +4,10 @@ CROSSINGS_CONFIG := crossings/kenduo_crossings.toml
 CROSSINGS := slow_cold_high_vdd fast_hot_low_vdd slow_passives_low fast_passives_high
 BENCHES := conv offset test startup cmfb noise lo_chain
 BENCH ?= conv
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: conv conv-samples sim crossings test unit rtl signoff clean
+.PHONY: conv conv-samples sim crossings test unit rtl layout signoff clean
 
 # main job: the conv bench at the typical corner, nominal
 conv: rtl layout
@@ -50,6 +51,13 @@ rtl: build/rtl/test_ctrl.vvp
 build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn mixer core
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py $@
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

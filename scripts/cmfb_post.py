@@ -9,7 +9,7 @@ import os
 import numpy as np
 
 import loop_gain
-from measure import MeasureError, read_values, report
+from measure import MeasureError, read_table, read_values, report
 
 VALUES_FILE = "cmfb_values.txt"
 TAP_FILE = "cmfb_tap.txt"
@@ -30,35 +30,6 @@ GRID = 0.1e-9
 SETTLE_WINDOW = 50e-9
 EDGE_GUARD = 1e-9
 MINIMUM_STEP = 2e-3
-
-
-def read_table(path, header, minimum_rows):
-    """Rows of a wrdata file written with its vector names, as a 2-D array."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: file not found")
-    rows = []
-    with open(path) as handle:
-        lines = [(number, line.split()) for number, line in enumerate(handle, 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    number, fields = lines[0]
-    if tuple(fields) != header:
-        raise MeasureError(f"{path}:{number}: columns are {' '.join(fields)!r}, "
-                           f"expected {' '.join(header)!r}")
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value that is not finite")
-        rows.append(values)
-    if len(rows) < minimum_rows:
-        raise MeasureError(f"{path}: {len(rows)} rows, expected at least {minimum_rows}")
-    return np.array(rows)
 
 
 def operating_point(values):
@@ -88,8 +59,6 @@ def overshoot_pct(wave, start, final):
 def step_response(table, step_up, step_down):
     """Step size in mV and the worse overshoot in percent of the up and down steps of the cm."""
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("step transient: time is not rising")
     first = time[0]
     count = int(math.floor((time[-1] - first) / GRID + 1e-6)) + 1
     grid = first + GRID * np.arange(count)
@@ -123,8 +92,6 @@ def step_response(table, step_up, step_down):
 
 
 def output_range(table):
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError("output range sweep is not rising")
     return np.min(table[:, 1]), np.max(table[:, 1])
 
 
@@ -133,12 +100,12 @@ def figures(folder):
     values = read_values(os.path.join(folder, VALUES_FILE), VALUE_NAMES)
     results = operating_point(values)
     results.append(("tap_kohm", tap_resistance(
-        read_table(os.path.join(folder, TAP_FILE), TAP_HEADER, 1))))
+        read_table(os.path.join(folder, TAP_FILE), header=TAP_HEADER, minimum_rows=1))))
     step_mv, overshoot = step_response(
-        read_table(os.path.join(folder, STEP_FILE), STEP_HEADER, 2),
+        read_table(os.path.join(folder, STEP_FILE), header=STEP_HEADER),
         values["step_up"], values["step_down"])
     results += [("cm_step_mv", step_mv), ("cm_step_overshoot_pct", overshoot)]
-    low, high = output_range(read_table(os.path.join(folder, RANGE_FILE), RANGE_HEADER, 2))
+    low, high = output_range(read_table(os.path.join(folder, RANGE_FILE), header=RANGE_HEADER))
     results += [("amp_out_min_v", low), ("amp_out_max_v", high)]
     return [(name, f"{value:.6g}") for name, value in results] + loop_gain.figures(folder)
 

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tone  # noqa: E402
-from measure import report  # noqa: E402
+from measure import MeasureError, read_table, report  # noqa: E402
 
 START = 50e-9
 STOP = 250e-9
@@ -17,11 +17,11 @@ LEAKED = 1.22e9
 
 def gain_db(path, rf_frequency):
     """IF over port amplitude in dB, and the average supply current in A."""
-    time, (vif, vrf, idd) = tone.read_columns(path, 3)
+    time, vif, vrf, idd = read_table(path, columns=4).T
     port = tone.amplitude(time, vrf, rf_frequency, START, STOP)
     output = tone.amplitude(time, vif, IF, START, STOP)
     if port <= 0 or output <= 0:
-        raise tone.MeasureError(f"{path}: no tone found (port {port:g} V, IF {output:g} V)")
+        raise MeasureError(f"{path}: no tone found (port {port:g} V, IF {output:g} V)")
     return 20 * math.log10(output / port), -tone.average(time, idd, START, STOP)
 
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, report  # noqa: E402
+from measure import MeasureError, read_table, report  # noqa: E402
 
 FILE = "lo_chain.txt"
 HEADER = ("time", "v(gi_p)", "v(gi_n)", "v(gq_p)", "v(gq_n)", "i(vsup)")
@@ -19,33 +19,8 @@ START = STOP - CYCLES * PERIOD
 
 def read_waveforms(path):
     """Time, the four gate voltages and the supply current from a wrdata file with names."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: file not found")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if number == 1:
-                if tuple(fields) != HEADER:
-                    raise MeasureError(f"{path}:1: columns are {' '.join(fields)!r}, "
-                                       f"expected {' '.join(HEADER)!r}")
-                continue
-            if len(fields) != len(HEADER):
-                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(HEADER)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: value that is not finite")
+    data = read_table(path, header=HEADER)
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
 
     # a file cut short at a line boundary still parses, so hold the end to the deck's stop time
     if abs(time[-1] - STOP) > 1e-15 or time[0] > START:

@@ -13,41 +13,25 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, report  # noqa: E402
+from measure import MeasureError, read_table, report  # noqa: E402
 
 VOLTAGE_FILE = "cmfb_vinj.txt"
 CURRENT_FILE = "cmfb_iinj.txt"
+RETURN = "v(x1.out)"
+FORWARD = "v(x1.gate)"
+PROBE = "i(vprobe)"
 
 
-def read_complex(path, count):
-    """Frequency and `count` complex vectors from an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: file not found")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                if not rows and fields[0] == "frequency":
-                    continue
-                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
-            if len(values) != 1 + 2 * count:
-                raise MeasureError(
-                    f"{path}:{number}: {len(values)} columns, expected {1 + 2 * count}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two frequency points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: value that is not finite")
+def read_complex(path, names):
+    """Frequency and one complex vector for each of `names` from an ngspice wrdata file."""
+    header = ["frequency"]
+    for name in names:
+        header += [name, name]
+    data = read_table(path, header=header)
     frequency = data[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{path}: frequencies are not positive and rising")
-    vectors = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
+    if frequency[0] <= 0:
+        raise MeasureError(f"{path}: frequencies are not positive")
+    vectors = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(names))]
     return frequency, vectors
 
 
@@ -90,8 +74,9 @@ def margins(frequency, gain):
 
 def figures(folder):
     """Phase margin, unity-gain frequency and dc loop gain as (name, text) pairs."""
-    f_voltage, (v_return, v_forward) = read_complex(os.path.join(folder, VOLTAGE_FILE), 2)
-    f_current, (i_probe,) = read_complex(os.path.join(folder, CURRENT_FILE), 1)
+    f_voltage, (v_return, v_forward) = read_complex(os.path.join(folder, VOLTAGE_FILE),
+                                                    (RETURN, FORWARD))
+    f_current, (i_probe,) = read_complex(os.path.join(folder, CURRENT_FILE), (PROBE,))
     if len(f_voltage) != len(f_current) or not np.allclose(f_voltage, f_current, rtol=1e-9):
         raise MeasureError("the two injection runs have different frequencies")
     gain = loop_gain(v_return, v_forward, i_probe)

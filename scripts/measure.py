@@ -4,6 +4,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 
 class MeasureError(Exception):
     pass
@@ -57,3 +59,47 @@ def read_values(path, names):
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     return values
+
+
+def read_table(path, header=None, columns=None, minimum_rows=2):
+    """The rows of an ngspice wrdata file as a 2-D array, scale first.
+
+    A file written with wr_vecnames opens with the vector names, which must read `header`
+    (a complex vector's name stands twice). A file without names gives its column count.
+    """
+    if (header is None) == (columns is None):
+        raise ValueError("give either the header or the column count")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: file not found")
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    if header is not None:
+        number, fields = lines.pop(0)
+        if tuple(fields) != tuple(header):
+            raise MeasureError(f"{path}:{number}: columns are {' '.join(fields)!r}, "
+                               f"expected {' '.join(header)!r}")
+        columns = len(header)
+
+    rows = []
+    for number, fields in lines:
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value that is not finite")
+        rows.append(values)
+    if len(rows) < minimum_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows, expected at least {minimum_rows}")
+
+    table = np.array(rows).reshape(len(rows), columns)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        scale = header[0] if header is not None else "scale"
+        raise MeasureError(f"{path}: {scale} does not increase")
+    return table

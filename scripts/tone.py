@@ -7,23 +7,6 @@ import numpy
 from measure import MeasureError
 
 
-def read_columns(path, count):
-    """Read a wrdata file written with wr_singlescale: time, then `count` vectors."""
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
-    if table.shape[0] < 2 or table.shape[1] != 1 + count:
-        raise MeasureError(f"{path}: expected {1 + count} columns of data, found {table.shape[1]} "
-                           f"in {table.shape[0]} rows")
-    if not numpy.all(numpy.isfinite(table)):
-        raise MeasureError(f"{path}: data holds nan or inf")
-    time = table[:, 0]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, [table[:, 1 + k] for k in range(count)]
-
-
 def resample(time, values, start, stop, points):
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s is outside the data "

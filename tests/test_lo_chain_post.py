@@ -221,7 +221,7 @@ class BadInput(unittest.TestCase):
             self.assertFails(folder, "not found")
 
     def test_empty_file(self):
-        self.edit(lambda lines: [], "fewer than two")
+        self.edit(lambda lines: [], "empty file")
 
     def test_garbled_number(self):
         def change(lines):

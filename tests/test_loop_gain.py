@@ -35,13 +35,13 @@ def probe_runs(gain, z_forward=5e3, z_return=20e3):
 def write_runs(folder, gain, **impedances):
     v_return, v_forward, i_probe = probe_runs(gain, **impedances)
     with open(os.path.join(folder, loop_gain.VOLTAGE_FILE), "w") as handle:
-        handle.write(" frequency v(x1.out) v(x1.out) v(x1.gate) v(x1.gate)\n")
+        handle.write(" ".join(["frequency"] + [loop_gain.RETURN] * 2 + [loop_gain.FORWARD] * 2) + "\n")
         for row in zip(FREQUENCY, v_return, v_forward):
             handle.write(" ".join(f"{value:.12e}" for value in
                                   (row[0], row[1].real, row[1].imag, row[2].real, row[2].imag)))
             handle.write("\n")
     with open(os.path.join(folder, loop_gain.CURRENT_FILE), "w") as handle:
-        handle.write(" frequency i(vprobe) i(vprobe)\n")
+        handle.write(" ".join(["frequency"] + [loop_gain.PROBE] * 2) + "\n")
         for frequency, current in zip(FREQUENCY, i_probe):
             handle.write(f"{frequency:.12e} {current.real:.12e} {current.imag:.12e}\n")
 
@@ -180,6 +180,34 @@ class BadInput(unittest.TestCase):
             result, _ = run_script(folder)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("columns", result.stderr)
+
+    def test_names_missing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_runs(folder, two_pole(1000, 10e3, 20e6))
+            path = os.path.join(folder, loop_gain.VOLTAGE_FILE)
+            edit_line(path, 0, lambda line: "")
+            result, _ = run_script(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("columns are", result.stderr)
+
+    def test_probe_and_return_swapped(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_runs(folder, two_pole(1000, 10e3, 20e6))
+            path = os.path.join(folder, loop_gain.VOLTAGE_FILE)
+            edit_line(path, 0, lambda line: " ".join(
+                ["frequency"] + [loop_gain.FORWARD] * 2 + [loop_gain.RETURN] * 2))
+            result, _ = run_script(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("columns are", result.stderr)
+
+    def test_frequency_not_positive(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_runs(folder, two_pole(1000, 10e3, 20e6))
+            path = os.path.join(folder, loop_gain.CURRENT_FILE)
+            edit_line(path, 1, lambda line: " ".join(["0"] + line.split()[1:]))
+            result, _ = run_script(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not positive", result.stderr)
 
     def test_empty_file(self):
         with tempfile.TemporaryDirectory() as folder:

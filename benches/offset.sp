@@ -24,8 +24,12 @@ cif_n if_n 0 1p
 
 .control
 set wr_singlescale
+set wr_vecnames
 save v(if_p) v(if_n)
-tran 10p 40n 0 20p
+
+* the lo buffers' coupling capacitors recharge through their 50 kohm self-bias for about
+* 70 ns, so scripts/offset_post.py reads two windows from 90 ns on
+tran 10p 120n 0 20p
 let vdiff = v(if_p) - v(if_n)
 wrdata offset.txt vdiff
 .endc

@@ -1,51 +1,52 @@
-* cmfb: common-mode loop of load_cmfb, loop gain by double injection, step and output range
-.include circuits/load_cmfb.spice
+kenduo common-mode loop on the whole circuit: loop gain by double injection, reference steps, amplifier output range
+.include circuits/kenduo.spice
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options num_threads=1
 
 vsup vdd 0 {vdd}
 
-* loop under test
-x1 if_p if_n vcm_ref vbn vdd 0 load_cmfb
+* lo through 25 ohm a leg, off until the last step
+vlo_p lo_src_p 0 sin(0 0 1.2g)
+vlo_n lo_src_n 0 sin(0 0 1.2g)
+rlo_p lo_src_p lo_p 25
+rlo_n lo_src_n lo_n 25
 
-* mixer stack stand-in, 1 mA a side through degenerated rf devices
-xsk_p if_p gsink ssk_p 0 sky130_fd_pr__nfet_01v8 w=200 l=0.2 ad=31 as=31 pd=222 ps=222
-xsk_n if_n gsink ssk_n 0 sky130_fd_pr__nfet_01v8 w=200 l=0.2 ad=31 as=31 pd=222 ps=222
-xrsk_p ssk_p 0 0 sky130_fd_pr__res_high_po w=20 l=1.8
-xrsk_n ssk_n 0 0 sky130_fd_pr__res_high_po w=20 l=1.8
-* rest of the stack's drain capacitance, and the next stage
-cdr_p if_p 0 0.3p
-cdr_n if_n 0 0.3p
-cl_p if_p 0 1p
-cl_n if_n 0 1p
+* the force gates freeze the switches in state (+,+) until the last step
+vforce force_en 0 {vdd}
+vsign_i sign_i 0 {vdd}
+vsign_q sign_q 0 {vdd}
 
-* sink bias, a one-fifth replica at 0.2 mA
-isk vdd gsink 200u
-xrep gsink gsink srep 0 sky130_fd_pr__nfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xrr1 srep r1 0 sky130_fd_pr__res_high_po w=20 l=1.8
-xrr2 r1 r2 0 sky130_fd_pr__res_high_po w=20 l=1.8
-xrr3 r2 r3 0 sky130_fd_pr__res_high_po w=20 l=1.8
-xrr4 r3 r4 0 sky130_fd_pr__res_high_po w=20 l=1.8
-xrr5 r4 0 0 sky130_fd_pr__res_high_po w=20 l=1.8
+* rf port terminated by the source impedance
+rrf_p rf_p 0 25
+rrf_n rf_n 0 25
 
-* reference at 0.6 vdd; vstep moves it by 10 mV for the closed-loop step
-rtop vdd vcm_ref 40k
-rbot vcm_ref nstep 60k
-vstep nstep 0 dc 0 pulse(0 25m 200n 1n 1n 500n 2u)
-ccm vcm_ref 0 20f
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n 0 force_en sign_i sign_q 0 decision_p decision_n kenduo
 
-* amplifier tail bias, 20 uA
-ibn vdd vbn 20u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* if load
+cif_p if_p 0 1p
+cif_n if_n 0 1p
 
 * loop probe across the link from the amplifier output to the load gates
 * vprobe is zero at dc, so the link is shorted and carries no current in the current run
-vprobe x1.gate x1.out dc 0 ac 0
-iprobe 0 x1.out dc 0 ac 0
+vprobe xdut.xload.gate xdut.xload.out dc 0 ac 0
+iprobe 0 xdut.xload.out dc 0 ac 0
+
+* reference step, 10.4 mV through 1 kohm against the divider's 24 kohm
+* VCM_REF drives only the gate of the amplifier's reference input, which is outside the loop,
+* so overriding it moves the loop's input and leaves the loop itself as it is. rstep stays
+* open for the ac runs and closes for the transients, with vbase at the reference's own level.
+vbase step_base 0 dc 0
+vstep step_src step_base dc 0 pulse(0 10.4m 50n 0.2n 0.2n 150n 1u)
+rstep step_src xdut.vcm_ref 1e12
 
 * open-loop copy with both if nodes forced, for the output range and the tap resistance
-x2 if2 if2 vcm_ref vbn vdd 0 load_cmfb
-eforce nforce 0 vcm_ref 0 1
+x2 if2 if2 vcm2 vbn2 vdd 0 load_cmfb
+rtop vdd vcm2 40k
+rbot vcm2 0 60k
+ccm vcm2 0 20f
+ibn vdd vbn2 20u
+xbn vbn2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eforce nforce 0 vcm2 0 1
 vdiff if2 nforce dc 0
 itap 0 x2.cm dc 0 ac 0
 
@@ -59,13 +60,12 @@ set numdgt=12
 * raw data for scripts/cmfb_post.py
 * a vector that a failed analysis did not make reads as false in the checks below
 
-* operating point, with the edge times of the reference step
+* operating point with the switches frozen
 op
-if length(v(if_p)) * length(v(if_n)) * length(v(x1.gate)) * length(v(vcm_ref)) = 1
-  let pulse = @vstep[pulse]
-  let step_up = pulse[2]
-  let step_down = pulse[2] + pulse[3] + pulse[5]
-  print v(if_p) v(if_n) v(x1.gate) v(vcm_ref) step_up step_down > cmfb_values.txt
+if length(v(if_p)) * length(v(if_n)) * length(v(xdut.xload.gate)) * length(v(xdut.vcm_ref)) = 1
+  let reference = v(xdut.vcm_ref)
+  set reference = "$&reference"
+  print v(if_p) v(if_n) v(xdut.xload.gate) v(xdut.vcm_ref) > cmfb_values.txt
 else
   echo "error: operating point failed"
   quit 1
@@ -74,7 +74,7 @@ end
 * voltage injection
 alter vprobe acmag = 1
 ac dec 20 1k 10g
-wrdata cmfb_vinj.txt v(x1.out) v(x1.gate)
+wrdata cmfb_vinj.txt v(xdut.xload.out) v(xdut.xload.gate)
 
 * current injection
 alter vprobe acmag = 0
@@ -94,16 +94,6 @@ else
 end
 alter itap acmag = 0
 
-* closed-loop step of VCM_REF, 10 mV up and back down
-tran 0.1n 1.2u
-let tend = time[length(time) - 1]
-if tend > 1.1999u
-  wrdata cmfb_step.txt v(if_p) v(if_n)
-else
-  echo "error: step transient did not finish"
-  quit 1
-end
-
 * amplifier output over +-0.2 V of input difference
 dc vdiff -0.2 0.2 5m
 let sweep = "v-sweep"
@@ -111,6 +101,45 @@ if sweep[length(sweep) - 1] > 0.1999
   wrdata cmfb_range.txt v(x2.out)
 else
   echo "error: output range sweep did not finish"
+  quit 1
+end
+
+* closed-loop step of the reference, 10 mV up and back down, switches frozen
+alter vbase dc = $reference
+alter rstep resistance = 1k
+save v(if_p) v(if_n)
+let pulse = @vstep[pulse]
+let step_up = pulse[2]
+let step_down = pulse[2] + pulse[3] + pulse[5]
+echo "step_up $&step_up" >> cmfb_values.txt
+echo "step_down $&step_down" >> cmfb_values.txt
+tran 0.1n 350n
+let tend = time[length(time) - 1]
+if tend > 349.9n
+  wrdata cmfb_step.txt v(if_p) v(if_n)
+else
+  echo "error: frozen step transient did not finish"
+  quit 1
+end
+
+* the same step with the lo running, from 250 ns on, because the common mode creeps for about
+* 200 ns after the lo starts (slow corner); 10 ps steps, because at 20 ps the time points beat
+* with the lo and leave about 1 mV of false ripple on the common mode
+alter vforce dc = 0
+alter @vlo_p[sin] = [ 0 0.1 1.2g ]
+alter @vlo_n[sin] = [ 0 -0.1 1.2g ]
+alter @vstep[pulse] = [ 0 10.4m 250n 0.2n 0.2n 75n 1u ]
+let pulse = @vstep[pulse]
+let lo_step_up = pulse[2]
+let lo_step_down = pulse[2] + pulse[3] + pulse[5]
+echo "lo_step_up $&lo_step_up" >> cmfb_values.txt
+echo "lo_step_down $&lo_step_down" >> cmfb_values.txt
+tran 10p 400n 0 10p
+let tend = time[length(time) - 1]
+if tend > 399.9n
+  wrdata cmfb_step_lo.txt v(if_p) v(if_n)
+else
+  echo "error: lo-running step transient did not finish"
   quit 1
 end
 .endc

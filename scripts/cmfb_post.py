@@ -1,4 +1,4 @@
-"""Operating point, tap resistance, closed-loop step and output range of the cmfb bench.
+"""Operating point, tap resistance, closed-loop steps and output range of the cmfb bench.
 
 The loop-gain figures of scripts/loop_gain.py follow, from the same run folder.
 """
@@ -14,9 +14,11 @@ from measure import MeasureError, read_table, read_values, report
 VALUES_FILE = "cmfb_values.txt"
 TAP_FILE = "cmfb_tap.txt"
 STEP_FILE = "cmfb_step.txt"
+LO_STEP_FILE = "cmfb_step_lo.txt"
 RANGE_FILE = "cmfb_range.txt"
 
-VALUE_NAMES = ("v(if_p)", "v(if_n)", "v(x1.gate)", "v(vcm_ref)", "step_up", "step_down")
+VALUE_NAMES = ("v(if_p)", "v(if_n)", "v(xdut.xload.gate)", "v(xdut.vcm_ref)",
+               "step_up", "step_down", "lo_step_up", "lo_step_down")
 TAP_HEADER = ("frequency", "v(x2.cm)", "v(x2.cm)")
 STEP_HEADER = ("time", "v(if_p)", "v(if_n)")
 RANGE_HEADER = ("v-sweep", "v(x2.out)")
@@ -25,20 +27,26 @@ RANGE_HEADER = ("v-sweep", "v(x2.out)")
 TAP_CURRENT = 1.0
 TAPS = 2
 
-# step response resampled as ngspice's linearize did at the deck's 0.1 ns step
-GRID = 0.1e-9
-SETTLE_WINDOW = 50e-9
+# the common mode is resampled at 40 points an LO period and averaged over one period,
+# which removes the LO-rate ripple and barely touches a loop response of tens of ns
+PERIOD = 1 / 1.2e9
+POINTS = 40
+GRID = PERIOD / POINTS
+SETTLE_PERIODS = 30
 EDGE_GUARD = 1e-9
 MINIMUM_STEP = 2e-3
+# the two halves of each level window must agree within this share of the step
+SETTLED_SHARE = 0.01
 
 
 def operating_point(values):
     if_cm = (values["v(if_p)"] + values["v(if_n)"]) / 2
+    reference = values["v(xdut.vcm_ref)"]
     return [
         ("if_cm_v", if_cm),
-        ("load_gate_v", values["v(x1.gate)"]),
-        ("vcm_ref_v", values["v(vcm_ref)"]),
-        ("cm_error_mv", 1000 * (if_cm - values["v(vcm_ref)"])),
+        ("load_gate_v", values["v(xdut.xload.gate)"]),
+        ("vcm_ref_v", reference),
+        ("cm_error_mv", 1000 * (if_cm - reference)),
     ]
 
 
@@ -57,38 +65,55 @@ def overshoot_pct(wave, start, final):
 
 
 def step_response(table, step_up, step_down):
-    """Step size in mV and the worse overshoot in percent of the up and down steps of the cm."""
+    """Common-mode level before the steps in V, step size in mV and the worse overshoot in
+    percent of the up and down steps."""
     time = table[:, 0]
     first = time[0]
     count = int(math.floor((time[-1] - first) / GRID + 1e-6)) + 1
     grid = first + GRID * np.arange(count)
     common = np.interp(grid, time, (table[:, 1] + table[:, 2]) / 2)
+    window = POINTS * SETTLE_PERIODS
 
     def index(moment):
         return int(round((moment - first) / GRID))
 
-    if not (index(step_up - EDGE_GUARD - SETTLE_WINDOW) >= 0
+    if not (index(step_up - EDGE_GUARD) - window >= 0
             and step_up < step_down
-            and step_down < grid[-1] - SETTLE_WINDOW):
+            and index(step_down) + window < count):
         raise MeasureError(f"step edges at {step_up:g} s and {step_down:g} s do not leave "
-                           f"{SETTLE_WINDOW:g} s to settle in a run from {first:g} s "
+                           f"{SETTLE_PERIODS} LO periods to settle in a run from {first:g} s "
                            f"to {grid[-1]:g} s")
 
     def level(end):
-        return np.mean(common[index(end - SETTLE_WINDOW):index(end) + 1])
+        stop = min(index(end), count)
+        half = window // 2
+        early = np.mean(common[stop - window:stop - half])
+        late = np.mean(common[stop - half:stop])
+        return early, late
 
     # levels end 1 ns before the next edge, clear of its breakpoint
-    before = level(step_up - EDGE_GUARD)
-    high = level(step_down - EDGE_GUARD)
-    after = level(grid[-1])
+    levels = [level(step_up - EDGE_GUARD), level(step_down - EDGE_GUARD), level(grid[-1] + GRID)]
+    before, high, after = (sum(halves) / 2 for halves in levels)
     rise = high - before
     fall = after - high
     if abs(rise) < MINIMUM_STEP or abs(fall) < MINIMUM_STEP:
         raise MeasureError(f"common-mode step too small to measure (up {1000 * rise:.3g} mV, "
                            f"down {1000 * fall:.3g} mV, at least {1000 * MINIMUM_STEP:g} mV)")
-    over_up = overshoot_pct(common[index(step_up):index(step_down) + 1], before, high)
-    over_down = overshoot_pct(common[index(step_down):], high, after)
-    return 1000 * rise, max(over_up, over_down)
+    for (early, late), what in zip(levels, ("before the up step", "before the down step",
+                                            "at the end")):
+        if abs(late - early) > SETTLED_SHARE * abs(rise):
+            raise MeasureError(f"common mode {what} has not settled: its two halves differ by "
+                               f"{1000 * abs(late - early):.3g} mV")
+
+    # a trailing average over one LO period
+    summed = np.concatenate(([0.0], np.cumsum(common)))
+    smooth = (summed[POINTS:] - summed[:-POINTS]) / POINTS
+    smooth_time = grid[POINTS - 1:]
+    up = (smooth_time >= step_up) & (smooth_time < step_down)
+    down = smooth_time >= step_down
+    over_up = overshoot_pct(smooth[up], before, high)
+    over_down = overshoot_pct(smooth[down], high, after)
+    return before, 1000 * rise, max(over_up, over_down)
 
 
 def output_range(table):
@@ -101,10 +126,15 @@ def figures(folder):
     results = operating_point(values)
     results.append(("tap_kohm", tap_resistance(
         read_table(os.path.join(folder, TAP_FILE), header=TAP_HEADER, minimum_rows=1))))
-    step_mv, overshoot = step_response(
+    _, step_mv, overshoot = step_response(
         read_table(os.path.join(folder, STEP_FILE), header=STEP_HEADER),
         values["step_up"], values["step_down"])
     results += [("cm_step_mv", step_mv), ("cm_step_overshoot_pct", overshoot)]
+    lo_cm, step_mv, overshoot = step_response(
+        read_table(os.path.join(folder, LO_STEP_FILE), header=STEP_HEADER),
+        values["lo_step_up"], values["lo_step_down"])
+    results += [("if_cm_lo_v", lo_cm), ("cm_step_lo_mv", step_mv),
+                ("cm_step_lo_overshoot_pct", overshoot)]
     low, high = output_range(read_table(os.path.join(folder, RANGE_FILE), header=RANGE_HEADER))
     results += [("amp_out_min_v", low), ("amp_out_max_v", high)]
     return [(name, f"{value:.6g}") for name, value in results] + loop_gain.figures(folder)

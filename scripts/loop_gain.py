@@ -17,8 +17,8 @@ from measure import MeasureError, read_table, report  # noqa: E402
 
 VOLTAGE_FILE = "cmfb_vinj.txt"
 CURRENT_FILE = "cmfb_iinj.txt"
-RETURN = "v(x1.out)"
-FORWARD = "v(x1.gate)"
+RETURN = "v(xdut.xload.out)"
+FORWARD = "v(xdut.xload.gate)"
 PROBE = "i(vprobe)"
 
 

@@ -16,12 +16,9 @@ xm1p_n A1_N G1_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48
 xrf_n A1_N G1_N VSS sky130_fd_pr__res_high_po w=0.35 l=50 ; as P
 
 * self-biased second stage
-* A1 is still close to a sine, so coupling it through a capacitor into a second
-* self-biased inverter removes the trip mismatch between stages 1 and 2, which
-* set most of the duty error and so the 1.22 GHz rejection. The force gates act
-* on this input because the chain from here to the switch gates is DC-coupled.
-* The resistor averages the nearly rail-to-rail A2, so the duty of A2 settles
-* near the trip point over VDD and a trip mismatch moves it by that share only.
+* A1 is still close to a sine, so this second coupling removes the trip
+* mismatch between stages 1 and 2, which set most of the duty error. The force
+* gates act here because the chain must be DC-coupled from them to the switches.
 xc2_p A1_P FORCE_P sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 ; 0.3 pF, loses about 14 % of A1
 xc2_n A1_N FORCE_N sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 ; 0.3 pF
 xm2n_p A2_P FORCE_P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; copy of stage 1
@@ -45,9 +42,9 @@ xmxp_n A3_P A3_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * switch-gate drivers
 * The pull-up is stronger than the pull-down, so OUT_P and OUT_N cross above
-* mid-rail and a switch pair is never off at once. The second stage already
-* lengthens the high time of each output, so a stronger pull-up would only add
-* overlap within the pair and cost gain.
+* mid-rail and a switch pair is never off at once. Stage 2 averages its own
+* output, so its duty settles near its trip point over VDD and already lengthens
+* each output's high time. More pull-up would only add overlap and cost gain.
 xm4n_p OUT_P A3_P VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; two w=32 switch gates plus wire
 xm4p_p OUT_P A3_P VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2.7x the nfet, crossing near 0.9 V at ss
 xm4n_n OUT_N A3_N VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as P

@@ -22,8 +22,10 @@ rlo_p lo_src_p lo_p 25
 rlo_n lo_src_n lo_n 25
 
 * rf, -30 dBm available, 25 ohm a leg
-vrf_p rf_src_p 0 sin(0 10m {frf})
-vrf_n rf_src_n 0 sin(0 -10m {frf})
+* The tone starts 100 ns after the lo, once the if common mode has settled from
+* the operating point without lo, so its 50 ns of settling is its own.
+vrf_p rf_src_p 0 sin(0 10m {frf} 100n)
+vrf_n rf_src_n 0 sin(0 -10m {frf} 100n)
 rrf_p rf_src_p rf_p 25
 rrf_n rf_src_n rf_n 25
 
@@ -37,19 +39,27 @@ cif_n if_n 0 1p
 .control
 set wr_singlescale
 save v(if_p) v(if_n) v(rf_p) v(rf_n) i(vdd)
-tran 5p 250n 0 10p
+
+* rf start for scripts/conv_post.py, which reads 50 to 250 ns after it
+let rf = @vrf_p[sin]
+let rf_start = rf[3]
+let tstop = rf_start + 250n
+echo "rf_start $&rf_start" > conv_values.txt
+
+tran 5p $&tstop 0 10p
 let vif = v(if_p) - v(if_n)
+let vcm = (v(if_p) + v(if_n)) / 2
 let vrf = v(rf_p) - v(rf_n)
 let idd = i(vdd)
-wrdata conv_wanted.txt vif vrf idd
-meas tran if_cm_v avg v(if_p) from=50n to=250n
+wrdata conv_wanted.txt vif vcm vrf idd
 
 alterparam frf=1.22g
 reset
-tran 5p 250n 0 10p
+tran 5p $&tstop 0 10p
 let vif = v(if_p) - v(if_n)
+let vcm = (v(if_p) + v(if_n)) / 2
 let vrf = v(rf_p) - v(rf_n)
 let idd = i(vdd)
-wrdata conv_leaked.txt vif vrf idd
+wrdata conv_leaked.txt vif vcm vrf idd
 .endc
 .end

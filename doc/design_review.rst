@@ -35,7 +35,7 @@ The architecture was reviewed before design work began. Each finding below names
    * - R5
      - Force gates ahead of the coupling capacitors let a forced state decay in about 12 ns.
      - blocks the test mode
-     - The force gates act on the first inverters' inputs, which lo_buffer brings out as ports.
+     - The force gates act after the last coupling capacitor, on nodes that lo_buffer brings out as ports (now the second stage's inputs, see A1).
      - test bench at every corner with mismatch, which prints the force-node levels at each strobe.
    * - R6
      - A plain loop break at the CMFB amplifier output unloads the dominant pole and gives a false margin.
@@ -72,6 +72,56 @@ The architecture was reviewed before design work began. Each finding below names
      - breaks a row
      - Found in simulation as well (see the design failures). The RF devices are 200 x 0.2 um, which keeps the 40 um2 area, and the differential load was raised to recover the gain. The offset was rerun with the kit's mismatch at that length.
      - conv bench at every corner; offset bench, 30 samples at every corner.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read against its netlists, benches and CI run, and each case below was shown by a run. Finding A1 is the change of the LO buffer that F4 led to, which moves the force gates, and it was checked against the cases of findings R4, R5 and C1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The offset bench averaged over 20 to 40 ns, before the IF had settled. In 10 samples at tt the average moved by up to 2.8 mV by 80 to 100 ns, and the sigma rose from 5.72 to 6.09 mV.
+     - breaks a row (false margin)
+     - The run lasts 120 ns and reads the offset over 105 to 120 ns. The change from the window 90 to 105 ns is a judged figure in every sample, at most 0.1 mV. In 30 samples at each corner out to 200 ns, the worst sample settled to 0.1 mV between 60 and 67 ns.
+     - offset bench, rows if_offset, if_offset_corners and if_offset_settled, 30 samples at every corner.
+   * - F2
+     - The CMFB loop's margin was shown around a stand-in stack at 1 mA a side, not the mixer core at about 1.24 mA a side with its tails and switches.
+     - breaks a row (unshown)
+     - The double injection and a 10 mV reference step run on the whole circuit with the switches frozen by the force gates, and the step runs again with the LO running. The reference is driven through 1 kohm against the divider's 24 kohm, which moves the amplifier's reference input and leaves the loop itself unchanged. Levels are averaged over whole LO periods and overshoot is read on a one-period running average.
+     - cmfb bench at every corner, row cmfb_stability, with both overshoots printed.
+   * - F3
+     - Only conv had been run at the crossings of the ranges.
+     - costs margin (unshown)
+     - Every bench was run at four crossings with 10 samples where a row has any. The IF offset misses or is thin at three crossings, and that case is listed as open.
+     - ``make crossings``, recorded in the crossings note.
+   * - F4
+     - The 1.22 GHz rejection with mismatch read 30.9 dB worst of 10 at tt and 26.2 dB at ff, 105 C, 1.62 V. Worst of 30, it read 24.5 and 22.3 dB.
+     - costs margin
+     - The LO buffer's second stage is AC-coupled and self-biased (A1), which cut the duty sigma at that crossing from 0.61 and 0.77 % to 0.15 and 0.20 % (I and Q). The conv bench read part of its window before the IF had settled, so the RF tone now starts 100 ns after the LO and the drift across the window is judged.
+     - conv bench, rows lo_rejection_mismatch and conv_settled_mismatch, 10 samples at tt in CI; 30 samples at tt and at the crossing outside CI.
+   * - F5
+     - No run showed the whole circuit reaching its operating state from a supply ramp.
+     - breaks a row (unshown)
+     - A power-up bench ramps the supply of the whole circuit over 100 ns with the LO running and compares the IF common mode 400 ns after the ramp with a run started from the operating point.
+     - powerup bench, rows powerup_if_cm and powerup_settled at every corner.
+   * - F6
+     - Three readers of wrdata files with different checks stood beside the tone reader.
+     - style
+     - One reader in scripts/measure.py serves every post script and keeps every check that the four made.
+     - unit tests of scripts/measure.py and of each post script.
+   * - A1
+     - With stage 2 AC-coupled, a force on the first inverters' inputs no longer reaches the switches, the stage-2 self-bias is a second slow node after the LO starts, and its own duty of 52 to 55 % lengthened the gates' overlap and cost 0.5 to 1.2 dB of gain.
+     - blocks the test mode
+     - The force gates act on the second stage's inputs, from which the chain is DC-coupled to the switches. The driver pull-up was cut from 26 to 16 um. The stage-2 node settles to 0.3 mV within 20 ns of the LO starting, well inside the offset and conv windows.
+     - test bench, rows test_states and test_states_corners, 10 samples at every corner; lo_chain bench rows on the gate levels; offset and conv settling rows.
 
 Figures the review asked for
 ----------------------------

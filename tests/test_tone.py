@@ -45,11 +45,15 @@ class Amplitude(unittest.TestCase):
 
 
 def write_run(folder, name, rf_frequency, if_amplitude, idd):
+    """One conv transient with its tone from time zero, so the window is 50 to 250 ns."""
     time = uneven_time(255e-9, 5e-12)
     vif = if_amplitude * numpy.cos(2 * math.pi * 20e6 * time)
+    vcm = 1.08 + 0 * time
     vrf = 0.01 * numpy.sin(2 * math.pi * rf_frequency * time)
     current = -idd + 0 * time
-    numpy.savetxt(os.path.join(folder, name), numpy.column_stack([time, vif, vrf, current]))
+    numpy.savetxt(os.path.join(folder, name), numpy.column_stack([time, vif, vcm, vrf, current]))
+    with open(os.path.join(folder, "conv_values.txt"), "w") as handle:
+        handle.write("rf_start 0\n")
 
 
 class ConvPost(unittest.TestCase):
@@ -89,7 +93,7 @@ class ConvPost(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, "conv_wanted.txt", 2.42e9, 0.02, 6e-3)
             with open(os.path.join(folder, "conv_leaked.txt"), "w") as handle:
-                handle.write("0 1 2 3\n1e-9 nan 2 3\n")
+                handle.write("0 1 1 2 3\n1e-9 nan 1 2 3\n")
             result = self.run_post(folder)
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("cg_db", result.stdout)

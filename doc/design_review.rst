@@ -105,7 +105,7 @@ The first whole circuit was read against its netlists, benches and CI run, and e
    * - F4
      - The 1.22 GHz rejection with mismatch read 30.9 dB worst of 10 at tt and 26.2 dB at ff, 105 C, 1.62 V. Worst of 30, it read 24.5 and 22.3 dB.
      - costs margin
-     - The LO buffer's second stage is AC-coupled and self-biased (A1), which cut the duty sigma at that crossing from 0.61 and 0.77 % to 0.15 and 0.20 % (I and Q). The conv bench read part of its window before the IF had settled, so the RF tone now starts 100 ns after the LO and the drift across the window is judged.
+     - The LO buffer's second stage is AC-coupled and self-biased (A1), which cut the duty sigma at that crossing from 0.61 and 0.77 % to 0.15 and 0.20 % (I and Q). The conv bench read part of its window before the IF had settled, so the RF tone now starts 100 ns after the LO and the drift across the window is judged. Worst of 30 samples with the extracted core it now reads 36.1 dB at tt (sample 9) and 35.1 dB at ff, 105 C, 1.62 V (sample 10), from ``signoff sim`` of the conv bench with ``--samples 30`` on the circuits of commit 080ac77, outside CI.
      - conv bench, rows lo_rejection_mismatch and conv_settled_mismatch, 10 samples at tt in CI; 30 samples at tt and at the crossing outside CI.
    * - F5
      - No run showed the whole circuit reaching its operating state from a supply ramp.
@@ -126,7 +126,7 @@ The first whole circuit was read against its netlists, benches and CI run, and e
 Figures the review asked for
 ----------------------------
 
-These figures are printed in the run logs of the benches named, in the CI run (`.ci/run` in a clean clone) of commit 7711e83. All are from the schematic.
+These figures are printed in the run logs of the benches named, in the CI run (`.ci/run` in a clean clone) of commit e924376. The offset, test, cmfb, conv, powerup and noise benches simulate the whole circuit with the extracted mixer core and the other blocks' schematics. The lo_chain bench is the LO chain alone (schematics), loaded by discrete switch devices of the core's sizes, without the core's gate wiring. The worst of 30 rejection samples that F4 asked for was run outside CI (Review of the first cut, F4).
 
 .. list-table::
    :header-rows: 1
@@ -138,9 +138,9 @@ These figures are printed in the run logs of the benches named, in the CI run (`
      - fast
    * - R1
      - PMOS load-gate voltage (cmfb)
-     - 0.868 V
-     - 0.523 V
-     - 1.228 V
+     - 0.880 V
+     - 0.630 V
+     - 1.115 V
    * - R1
      - CMFB amplifier output range (cmfb)
      - 0.18 to 1.79 V
@@ -153,38 +153,56 @@ These figures are printed in the run logs of the benches named, in the CI run (`
      - 9.6 kohm
    * - R4
      - lowest high level of the switch gates (lo_chain)
-     - 1.868 V
-     - 1.694 V
-     - 2.019 V
+     - 1.852 V
+     - 1.676 V
+     - 2.012 V
    * - R4
      - crossing of the complementary I and Q gates (lo_chain)
-     - 1.281 and 1.280 V
-     - 0.860 and 0.915 V
-     - 1.370 and 1.344 V
+     - 1.156 and 1.156 V
+     - 0.930 and 0.895 V
+     - 1.240 and 1.249 V
    * - R5
      - force nodes at the strobe, high and low (test, sample 1)
      - 1.741 and 0.028 V
-     - 1.556 and 0.024 V
-     - 1.920 and 0.034 V
-   * - R6
-     - phase margin and overshoot of a 10 mV common-mode step (cmfb)
-     - 88.0 deg, 0.02 %
-     - 89.6 deg, 0.21 %
-     - 85.8 deg, 0.12 %
-   * - R7
-     - IF offset sigma, 30 samples (offset)
-     - 5.84 mV
-     - 5.63 mV
-     - 5.60 mV
+     - 1.557 and 0.023 V
+     - 1.921 and 0.034 V
+   * - R6, F2
+     - phase margin, double injection on the whole circuit with the switches frozen (cmfb)
+     - 92.2 deg
+     - 94.2 deg
+     - 90.1 deg
+   * - R6, F2
+     - overshoot of a 10 mV common-mode step, switches frozen and LO running (cmfb)
+     - 0.96 % and 0.45 %
+     - 0.62 % and 0.13 %
+     - 1.34 % and 0.83 %
+   * - R7, F1
+     - IF offset sigma, 30 samples, window 105 to 120 ns (offset)
+     - 7.25 mV
+     - 7.03 mV
+     - 7.29 mV
+   * - F1
+     - largest change of the offset between the windows 90 to 105 ns and 105 to 120 ns, worst of the 90 samples (offset)
+     -
+     - 0.0195 mV (sample 4)
+     -
+   * - F4
+     - 1.22 GHz rejection, worst of 10 samples (conv)
+     - 36.1 dB (sample 9)
+     -
+     -
+   * - F5
+     - IF common mode 400 ns after a 100 ns supply ramp, against a settled run (powerup)
+     - 0.011 mV
+     - 0.592 mV
+     - 0.092 mV
    * - R9
      - DSB noise figure estimate (noise)
-     - 18.6 dB
-     - 17.3 dB
+     - 18.7 dB
+     - 17.4 dB
      - 20.2 dB
    * - R10
      - bench time, summed over every run (CI log)
-     - 1213 s in all, conv 675 s, offset 282 s, test 229 s, 3 min 3 s of wall time on 8 cores
+     - kenduo 3708 s in all (conv 1555 s, offset 1206 s, test 384 s, cmfb 288 s, powerup 254 s), kenduo_core 352 s; 11 min 49 s of wall time on 8 cores for the whole of .ci/run
      -
      -
-
-The cmfb bench loads the IF with a stand-in for the mixer stack (two degenerated RF devices at 1 mA a side), not with the mixer core itself. In the whole circuit the stack draws about 1.24 mA a side at the typical corner, read from the voltage across the load degeneration in a copy of the conv bench that also printed it.

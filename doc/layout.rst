@@ -161,7 +161,7 @@ Straps land on their tracks with a column of via1 cuts, three on a 1.0 um or 1.2
 Wiring capacitance
 ------------------
 
-The figures below are read from build/extracted/mixer_core.spice (``signoff extract signoff/kenduo_core.toml mixer_core`` at commit 43187b7, capacitance only). Each total is the net's capacitance to VSS plus its coupling to every other net.
+The figures below are read from build/extracted/mixer_core.spice (``signoff extract signoff/kenduo_core.toml mixer_core`` at commit 43187b7, capacitance only; layout/core.py is the same at commit e924376). Each total is the net's capacitance to VSS plus its coupling to every other net.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,7 @@ The planted fault tests/faults/core_q_gate_on_wrong_lo.patch gives one finger of
 Results
 -------
 
-The figures below were run outside CI. Extracted means signoff/kenduo.toml with mixer_core's layout key, schematic means the same with ``--schematic``. The layout and the circuits were the same at commits dfaf4e0 and 43187b7.
+The extracted column is the CI run (`.ci/run` in a clean clone) of commit e924376, in which signoff/kenduo.toml simulates the whole circuit with the extracted core and every other block's schematic. The schematic column is the same commit with the core's schematic, run outside CI with ``signoff sim signoff/kenduo.toml conv --schematic --samples 0 --corner tt,slow,fast``, ``signoff sim signoff/kenduo.toml conv --schematic --corner tt`` (the 10 rejection samples) and ``signoff sim signoff/kenduo.toml offset --schematic --corner tt,slow,fast``. Both use the same fixed seeds. signoff/kenduo_core.toml in the same CI run gave the same conversion gains for core_conversion_gain (8.872, 9.128 and 9.072 dB) and ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -245,58 +245,73 @@ The figures below were run outside CI. Extracted means signoff/kenduo.toml with 
      - limit
    * - conversion gain (conv.cg_db)
      - tt
-     - 9.243 dB
-     - 8.417 dB
+     - 9.620 dB
+     - 8.872 dB
      - at least 6 dB
    * -
      - slow
-     - 9.842 dB
-     - 9.011 dB
+     - 9.867 dB
+     - 9.128 dB
      -
    * -
      - fast
-     - 9.590 dB
-     - 8.753 dB
+     - 9.848 dB
+     - 9.072 dB
      -
    * - 1.22 GHz rejection (conv.lo1_rejection_db)
      - tt
-     - 103.6 dB
-     - 71.7 dB
+     - 97.0 dB
+     - 73.0 dB
      - at least 25 dB
    * -
      - slow
-     - 112.4 dB
-     - 68.9 dB
+     - 109.0 dB
+     - 71.9 dB
      -
    * -
      - fast
-     - 44.6 dB
-     - 44.2 dB
+     - 53.7 dB
+     - 53.8 dB
      -
    * - the same, 10 mismatch samples (worst)
      - tt
-     - 30.97 dB
-     - 30.66 dB
+     - 35.8 dB (sample 9)
+     - 36.1 dB (sample 9)
      -
-   * - supply current (conv.idd_ma)
+   * - supply current, LO running (conv.idd_ma)
      - tt
-     - 6.047 mA
-     - 6.187 mA
-     - below 11 mA
+     - 5.915 mA
+     - 6.041 mA
+     - below 11 mA at tt
    * -
      - slow
-     - 3.522 mA
-     - 3.626 mA
+     - 3.444 mA
+     - 3.531 mA
      -
    * -
      - fast
-     - 9.783 mA
-     - 9.961 mA
+     - 9.741 mA
+     - 9.905 mA
      -
-   * - ngspice time of one conv run
+   * - IF offset sigma, 30 samples (offset.vos_mv)
      - tt
-     - 54.8 s
-     - 110.6 s
+     - 7.34 mV
+     - 7.25 mV
+     - below 8 mV
+   * -
+     - slow
+     - 7.25 mV
+     - 7.03 mV
+     -
+   * -
+     - fast
+     - 7.21 mV
+     - 7.29 mV
+     -
+   * - time from deck to log of one conv run
+     - tt
+     - 84 s
+     - 126 s
      -
 
-Commands: ``signoff sim signoff/kenduo.toml conv --corner CORNER --samples 0 --schematic`` (schematic) and ``signoff sim signoff/kenduo.toml conv --corner CORNER --samples 0`` (extracted), at commit dfaf4e0, one ngspice thread. The mismatch row came from ``signoff sim signoff/kenduo.toml conv --corner tt``, which draws the row's 10 samples, at commit cec36a9 (before the layout key, so on the schematic) and with ``--samples 10`` at commit 6765631 (extracted). The times are those that scripts/bench_cpu.py reports for the two tt runs. ``signoff run signoff/kenduo_core.toml -j 2`` at commit 07763b4 gave the same conversion gains for core_conversion_gain and ended SIGNOFF PASS.
+Extraction lowers the gain by 0.74 to 0.78 dB and raises the supply current by 0.09 to 0.16 mA. The nominal rejection at tt and slow falls from about 100 dB to about 72 dB. The nominal schematic is symmetric, while the extracted core's paired nets differ in capacitance (the Q lines by 0.19 fF and the tails by 0.23 fF, in the wiring table above), which is a likely source; no run here splits the change by net. At fast both read about 54 dB. The offset sigmas differ by 0.08 to 0.22 mV, inside the uncertainty of a sigma from 30 samples (about 13 %). The times run from the deck's writing to the log's last write, for single-threaded ngspice runs that shared the 8 cores with other runs.

@@ -30,3 +30,18 @@ def run_on_values(script, file_name, values=None, text=None):
             with open(os.path.join(folder, file_name), "w") as handle:
                 handle.write(text)
         return run(script, folder)
+
+
+def figures_of(result, figures):
+    """The figures of a run that must have succeeded."""
+    if result.returncode != 0:
+        raise AssertionError(result.stderr)
+    return figures
+
+
+def assert_fails(case, result, figures, message):
+    """A run that must have failed with `message`, printing no figure."""
+    case.assertNotEqual(result.returncode, 0)
+    case.assertIn(message, result.stderr)
+    case.assertEqual(result.stdout, "")
+    case.assertEqual(figures, {})

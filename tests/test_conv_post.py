@@ -54,10 +54,7 @@ def run(wanted, leaked, **options):
 
 
 def measure(wanted, leaked):
-    result, figures = run(wanted, leaked)
-    if result.returncode != 0:
-        raise AssertionError(result.stderr)
-    return figures
+    return post_script.figures_of(*run(wanted, leaked))
 
 
 class KnownTones(unittest.TestCase):
@@ -110,10 +107,7 @@ class KnownTones(unittest.TestCase):
 class BadInput(unittest.TestCase):
 
     def assertFails(self, result, figures, message):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn(message, result.stderr)
-        self.assertEqual(result.stdout, "")
-        self.assertEqual(figures, {})
+        post_script.assert_fails(self, result, figures, message)
 
     def setUp(self):
         time = time_axis()

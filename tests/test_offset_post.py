@@ -45,10 +45,7 @@ def run(time, values, **options):
 
 
 def measure(time, values):
-    result, figures = run(time, values)
-    if result.returncode != 0:
-        raise AssertionError(result.stderr)
-    return figures
+    return post_script.figures_of(*run(time, values))
 
 
 class KnownOffset(unittest.TestCase):
@@ -100,10 +97,7 @@ class KnownOffset(unittest.TestCase):
 class BadInput(unittest.TestCase):
 
     def assertFails(self, result, figures, message):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn(message, result.stderr)
-        self.assertEqual(result.stdout, "")
-        self.assertEqual(figures, {})
+        post_script.assert_fails(self, result, figures, message)
 
     def test_short_run(self):
         time = uneven_time(STOP - 1e-9)

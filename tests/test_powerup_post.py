@@ -73,10 +73,7 @@ def run(**shapes):
 
 
 def measure(**shapes):
-    result, figures = run(**shapes)
-    if result.returncode != 0:
-        raise AssertionError(result.stderr)
-    return figures
+    return post_script.figures_of(*run(**shapes))
 
 
 class KnownRuns(unittest.TestCase):
@@ -130,10 +127,7 @@ class KnownRuns(unittest.TestCase):
 class BadInput(unittest.TestCase):
 
     def assertFails(self, result, figures, message):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn(message, result.stderr)
-        self.assertEqual(result.stdout, "")
-        self.assertEqual(figures, {})
+        post_script.assert_fails(self, result, figures, message)
 
     def test_missing_file(self):
         for name in ("powerup_ramp.txt", "powerup_settled.txt"):

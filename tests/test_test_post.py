@@ -95,9 +95,7 @@ class Strobes(unittest.TestCase):
 class BadInput(unittest.TestCase):
 
     def assertFails(self, result, figures, message):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn(message, result.stderr)
-        self.assertEqual(figures, {})
+        post_script.assert_fails(self, result, figures, message)
 
     def test_missing_file(self):
         self.assertFails(*run_script(), "file not found")

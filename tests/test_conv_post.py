@@ -137,5 +137,58 @@ class BadInput(unittest.TestCase):
         self.assertFails(*run(silent, self.leaked), "no tone")
 
 
+def write_from_zero(folder, name, rf_frequency, if_amplitude, idd):
+    """One conv transient with its tone from time zero, so the window is 50 to 250 ns."""
+    time = time_axis(255e-9)
+    vif = if_amplitude * numpy.cos(2 * math.pi * 20e6 * time)
+    vcm = 1.08 + 0 * time
+    vrf = 0.01 * numpy.sin(2 * math.pi * rf_frequency * time)
+    current = -idd + 0 * time
+    numpy.savetxt(os.path.join(folder, name), numpy.column_stack([time, vif, vcm, vrf, current]))
+    with open(os.path.join(folder, "conv_values.txt"), "w") as handle:
+        handle.write("rf_start 0\n")
+
+
+class ToneFromTimeZero(unittest.TestCase):
+    """Runs whose tone starts at time zero, so the window is 50 to 250 ns."""
+
+    def run_post(self, folder):
+        return post_script.run(SCRIPT, folder)
+
+    def test_known_gain_and_rejection(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_from_zero(folder, "conv_wanted.txt", 2.42e9, 0.02, 6e-3)
+            write_from_zero(folder, "conv_leaked.txt", 1.22e9, 0.001, 6e-3)
+            result, figures = self.run_post(folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures["cg_db"], 6.02, delta=0.05)
+            self.assertAlmostEqual(figures["lo1_rejection_db"], 26.02, delta=0.05)
+            self.assertAlmostEqual(figures["idd_ma"], 6.0, delta=0.01)
+
+    def test_swapped_tones_give_negative_rejection(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_from_zero(folder, "conv_wanted.txt", 2.42e9, 0.001, 6e-3)
+            write_from_zero(folder, "conv_leaked.txt", 1.22e9, 0.02, 6e-3)
+            figures = self.run_post(folder)[1]
+            self.assertAlmostEqual(figures["lo1_rejection_db"], -26.02, delta=0.05)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_from_zero(folder, "conv_wanted.txt", 2.42e9, 0.02, 6e-3)
+            result, _ = self.run_post(folder)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("cg_db", result.stdout)
+            self.assertIn("conv_leaked.txt", result.stderr)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_from_zero(folder, "conv_wanted.txt", 2.42e9, 0.02, 6e-3)
+            with open(os.path.join(folder, "conv_leaked.txt"), "w") as handle:
+                handle.write("0 1 1 2 3\n1e-9 nan 1 2 3\n")
+            result, _ = self.run_post(folder)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("cg_db", result.stdout)
+
+
 if __name__ == "__main__":
     unittest.main()

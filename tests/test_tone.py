@@ -1,7 +1,6 @@
 import math
 import os
 import sys
-import tempfile
 import unittest
 
 import numpy
@@ -9,9 +8,7 @@ import numpy
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPTS = os.path.join(HERE, "..", "scripts")
 sys.path.insert(0, SCRIPTS)
-sys.path.insert(0, HERE)
 import tone  # noqa: E402
-import post_script  # noqa: E402
 
 
 def uneven_time(stop, step):
@@ -42,61 +39,6 @@ class Amplitude(unittest.TestCase):
     def test_average_sign(self):
         time = numpy.linspace(0, 260e-9, 5000)
         self.assertAlmostEqual(tone.average(time, -5e-3 + 0 * time, 50e-9, 250e-9), -5e-3)
-
-
-def write_run(folder, name, rf_frequency, if_amplitude, idd):
-    """One conv transient with its tone from time zero, so the window is 50 to 250 ns."""
-    time = uneven_time(255e-9, 5e-12)
-    vif = if_amplitude * numpy.cos(2 * math.pi * 20e6 * time)
-    vcm = 1.08 + 0 * time
-    vrf = 0.01 * numpy.sin(2 * math.pi * rf_frequency * time)
-    current = -idd + 0 * time
-    numpy.savetxt(os.path.join(folder, name), numpy.column_stack([time, vif, vcm, vrf, current]))
-    with open(os.path.join(folder, "conv_values.txt"), "w") as handle:
-        handle.write("rf_start 0\n")
-
-
-class ConvPost(unittest.TestCase):
-    def run_post(self, folder):
-        return post_script.run(os.path.join(SCRIPTS, "conv_post.py"), folder)[0]
-
-    def figures(self, output):
-        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()}
-
-    def test_known_gain_and_rejection(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, "conv_wanted.txt", 2.42e9, 0.02, 6e-3)
-            write_run(folder, "conv_leaked.txt", 1.22e9, 0.001, 6e-3)
-            result = self.run_post(folder)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            figures = self.figures(result.stdout)
-            self.assertAlmostEqual(figures["cg_db"], 6.02, delta=0.05)
-            self.assertAlmostEqual(figures["lo1_rejection_db"], 26.02, delta=0.05)
-            self.assertAlmostEqual(figures["idd_ma"], 6.0, delta=0.01)
-
-    def test_swapped_tones_give_negative_rejection(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, "conv_wanted.txt", 2.42e9, 0.001, 6e-3)
-            write_run(folder, "conv_leaked.txt", 1.22e9, 0.02, 6e-3)
-            figures = self.figures(self.run_post(folder).stdout)
-            self.assertAlmostEqual(figures["lo1_rejection_db"], -26.02, delta=0.05)
-
-    def test_missing_file_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, "conv_wanted.txt", 2.42e9, 0.02, 6e-3)
-            result = self.run_post(folder)
-            self.assertNotEqual(result.returncode, 0)
-            self.assertNotIn("cg_db", result.stdout)
-            self.assertIn("conv_leaked.txt", result.stderr)
-
-    def test_garbled_file_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, "conv_wanted.txt", 2.42e9, 0.02, 6e-3)
-            with open(os.path.join(folder, "conv_leaked.txt"), "w") as handle:
-                handle.write("0 1 1 2 3\n1e-9 nan 1 2 3\n")
-            result = self.run_post(folder)
-            self.assertNotEqual(result.returncode, 0)
-            self.assertNotIn("cg_db", result.stdout)
 
 
 if __name__ == "__main__":

@@ -137,6 +137,6 @@ Results
 
 The IF offset is the one figure that misses or holds with less than 10 % of margin. The sigma of 10 samples reads 8.33 mV at slow_cold_high_vdd and 7.90 and 7.99 mV at the two passives crossings, against 8 mV. The CI corners hold with 30 samples. The case stands in signoff/pending with its figures and the attempt made.
 
-The RF pairs' threshold mismatch sets about three quarters of the offset variance. With 30 samples at slow_cold_high_vdd and the core as its schematic, mismatch in the RF devices alone gives 7.55 mV, in the RF degeneration resistors alone 2.85 mV, and in the PMOS loads and their degeneration alone 3.55 mV, against 7.46 mV with every device varied. Each block was held free of mismatch by a very large mult on its instances, which divides the kit's mismatch terms and is not passed to the device. The offset from an RF device's threshold scales with the pair's transconductance times the load, as the conversion gain does, but it is not reduced by the switching efficiency. So a wider RF device (400 x 0.2 um) cut the offset to 5.94 mV at that crossing and cost 1.4 dB of gain, which leaves about 6 % of improvement at equal gain.
+The RF pairs' threshold mismatch sets about three quarters of the offset variance. With 30 samples at slow_cold_high_vdd and the core as its schematic (``signoff sim`` of the offset bench outside CI, on copies of the circuits of commit 080ac77), mismatch in the RF devices alone gives 7.55 mV, in the RF degeneration resistors alone 2.85 mV, and in the PMOS loads and their degeneration alone 3.55 mV, against 7.46 mV with every device varied. Each block was held free of mismatch by a very large mult on its instances, which divides the kit's mismatch terms and is not passed to the device. The offset from an RF device's threshold scales with the pair's transconductance times the load, as the conversion gain does, but it is not reduced by the switching efficiency. So a wider RF device (400 x 0.2 um) cut the offset to 5.94 mV at that crossing and cost 1.4 dB of gain, which leaves about 6 % of improvement at equal gain.
 
 The other benches hold at every crossing. The conversion gain keeps at least 1.9 dB of margin and the worst rejection with mismatch at least 7 dB. The common-mode step's largest overshoot, 2.2 %, is at slow_passives_low, where the tap resistance is highest. It is a slow tail rather than ringing, and the phase margin there is 89.7 deg.

@@ -36,12 +36,12 @@ The CMFB amplifier output drives the load gates directly, so a bench could place
 LO buffer duty error from the trip mismatch of its first two stages
 -------------------------------------------------------------------
 
-With the kit's mismatch, the first LO buffer (stages 1 and 2 DC-coupled, one self-bias at stage 1) gave a worst 1.22 GHz rejection of 24.5 dB in 30 samples at tt and 22.3 dB at ff, 105 C, 1.62 V (conv bench on the schematic, 50 to 250 ns window). Runs with mismatch in one block at a time put almost all of the duty error in the buffers (duty sigma 0.61 % and 0.77 % for I and Q at that crossing), and there in the trip mismatch between stages 1 and 2, which A1's swing of about 0.27 V peak turns into a duty error. Stage 2 is now AC-coupled through 0.3 pF and self-biased through 50 kohm, so each stage centres on its own trip point, and the duty sigma fell to 0.15 % and 0.20 %.
+With the kit's mismatch, the first LO buffer (stages 1 and 2 DC-coupled, one self-bias at stage 1) gave a worst 1.22 GHz rejection of 24.5 dB in 30 samples at tt and 22.3 dB at ff, 105 C, 1.62 V (conv bench on the schematic, 50 to 250 ns window). Runs with mismatch in one block at a time put almost all of the duty error in the buffers (duty sigma 0.61 % and 0.77 % for I and Q at that crossing), and there in the trip mismatch between stages 1 and 2, which A1's swing of about 0.27 V peak turns into a duty error. Stage 2 is now AC-coupled through 0.3 pF and self-biased through 50 kohm, so each stage centres on its own trip point, and the duty sigma fell to 0.15 % and 0.20 %. These runs were made outside CI with ``signoff sim`` (conv and lo_chain benches) on the circuits of commit 4f0888f, the core a schematic, with the buffer changed in place; the run folders were not kept.
 
 Second self-bias moved the gate crossing
 ----------------------------------------
 
-The self-biased second stage averages its own nearly rail-to-rail output, so its duty settles near its trip point over VDD, 52 to 55 %. Each switch gate then stayed high longer, the complementary gates crossed higher (0.86 to 1.13 V at the slow corner), both switches of a pair overlapped longer, and the conversion gain fell by 0.5 to 1.2 dB. The driver pull-up was cut from 26 to 16 um, 2.7 times the pull-down, which brought the crossing back to 0.90 to 0.93 V at the slow corner and restored the gain.
+The self-biased second stage averages its own nearly rail-to-rail output, so its duty settles near its trip point over VDD, 52 to 55 %. Each switch gate then stayed high longer, the complementary gates crossed higher (0.86 to 1.13 V at the slow corner), both switches of a pair overlapped longer, and the conversion gain fell by 0.5 to 1.2 dB. The driver pull-up was cut from 26 to 16 um, 2.7 times the pull-down, which brought the crossing back to 0.90 to 0.93 V at the slow corner and restored the gain. These figures came from the lo_chain bench (schematics) and the conv bench with the core's schematic, run outside CI on the circuits of commit 4f0888f with the buffer changed in place; the run folders were not kept. The CI run of commit e924376 reads the crossing at 0.93 and 0.89 V at the slow corner.
 
 Force gates behind a coupling capacitor
 ---------------------------------------
@@ -51,17 +51,17 @@ With a capacitor after stage 1, a forced level on the first inverters' inputs no
 Conversion gain window read before the IF settled
 -------------------------------------------------
 
-The conv bench started the LO and the RF tone together from the operating point without LO, and read the 50 to 250 ns window. The IF common mode then falls by about 0.3 V at ff, 105 C, 1.62 V, and settles only after about 100 ns through the slew-limited CMFB amplifier, and the differential IF drifts with it by up to 3 mV in a mismatch sample. The drift leaked into the 20 MHz bin, so the rejection with mismatch read 26.6 dB in its worst sample where the settled circuit gives 35.6 dB (run with the RF tone off: 791 uV at 20 MHz in the 50 to 250 ns window, 1.5 uV from 150 ns on). The RF tone now starts 100 ns after the LO, the window is read 50 to 250 ns after the tone starts, and the change of the IF average between the window's two halves is a judged figure (conv.if_drift_mv, at most 0.1 mV).
+The conv bench started the LO and the RF tone together from the operating point without LO, and read the 50 to 250 ns window. The IF common mode then falls by about 0.3 V at ff, 105 C, 1.62 V, and settles only after about 100 ns through the slew-limited CMFB amplifier, and the differential IF drifts with it by up to 3 mV in a mismatch sample. The drift leaked into the 20 MHz bin, so the rejection with mismatch read 26.6 dB in its worst sample where the settled circuit gives 35.6 dB (run with the RF tone off: 791 uV at 20 MHz in the 50 to 250 ns window, 1.5 uV from 150 ns on). The RF tone now starts 100 ns after the LO, the window is read 50 to 250 ns after the tone starts, and the change of the IF average between the window's two halves is a judged figure (conv.if_drift_mv, at most 0.1 mV). These figures came from ``signoff sim`` of the conv bench outside CI on commit 417e9c0, whose configuration simulates the extracted core; the run folders were not kept.
 
 Dummy fingers that doubled the junction areas
 ---------------------------------------------
 
-The first core layout ended each transistor strip in a shorted diffusion dummy. The extraction gives a device whose terminals are all one net the whole junction area of that net, so x_p, x_n and the RF sources carried nearly twice their drawn junction area (x_n 49.2 um2 against 26.4 um2). The dummies are now field poly 0.1 um beyond each strip end, which also removed 14 devices from the simulated netlist.
+The first core layout ended each transistor strip in a shorted diffusion dummy. The extraction gives a device whose terminals are all one net the whole junction area of that net, so x_p, x_n and the RF sources carried nearly twice their drawn junction area (x_n 49.2 um2 against 26.4 um2). The dummies are now field poly 0.1 um beyond each strip end, which also removed 14 devices from the simulated netlist. The areas are those of the extraction of the first drawing (commit 7dd103a), read outside CI.
 
 Tails mismatched by the resistor order
 --------------------------------------
 
-With the degeneration resistors' tail heads toward the axis, tail_b's heads faced the source heads of the other pair while tail_a's faced each other, and the wiring capacitance of the two tails differed by 19 %. The outer resistors were reordered so that the tail heads of each side face each other 3 um apart, which brought the difference to 0.6 %.
+With the degeneration resistors' tail heads toward the axis, tail_b's heads faced the source heads of the other pair while tail_a's faced each other, and the wiring capacitance of the two tails differed by 19 %. The outer resistors were reordered so that the tail heads of each side face each other 3 um apart, which brought the difference to 0.6 %. Both figures are from extractions outside CI, of the first drawing (commit 7dd103a) and of commit 43187b7.
 
 Tap ring corners in the local interconnect
 ------------------------------------------
@@ -71,9 +71,9 @@ The li pieces of the substrate tap ring met at the corners 0.08 um apart, which 
 Time steps beating with the LO
 ------------------------------
 
-In the CMFB bench's step with the LO running and in the settled power-up run, a 20 ps maximum step beat with the 1.2 GHz LO and put 2.2 mV peak-to-peak of false ripple on the common mode averaged over each LO period, so the settling checks failed. The ripple was 0.68 mV at 15 ps, 0.055 mV at 12.5 ps and 0.027 mV at 10 ps, so those runs use 10 ps. The offset bench keeps 20 ps, because it reads only the differential, where the effect is about 0.01 mV.
+In the CMFB bench's step with the LO running and in the settled power-up run, a 20 ps maximum step beat with the 1.2 GHz LO and put 2.2 mV peak-to-peak of false ripple on the common mode averaged over each LO period, so the settling checks failed. The ripple was 0.68 mV at 15 ps, 0.055 mV at 12.5 ps and 0.027 mV at 10 ps, so those runs use 10 ps. The offset bench keeps 20 ps, because it reads only the differential, where the effect is about 0.01 mV. These runs were made outside CI with ``signoff sim`` on the circuits of commit 4f0888f (the core and the first LO buffer as schematics) with the benches being written; the run folders were not kept.
 
 Common-mode windows that started too early
 ------------------------------------------
 
-The CMFB step with the LO running was first placed at 150 ns, and at the slow corner its two level windows differed by 0.104 mV, because the IF common mode creeps for about 200 ns after the LO starts, mostly through VB_RF and the RF gate network. The step is now at 250 ns. The power-up bench's settled run first lasted 150 ns and changed by 0.93 mV between its windows at tt, against a 1 mV check, so it now lasts 200 ns.
+The CMFB step with the LO running was first placed at 150 ns, and at the slow corner its two level windows differed by 0.104 mV, because the IF common mode creeps for about 200 ns after the LO starts, mostly through VB_RF and the RF gate network. The step is now at 250 ns. The power-up bench's settled run first lasted 150 ns and changed by 0.93 mV between its windows at tt, against a 1 mV check, so it now lasts 200 ns. These runs were made the same way, on the circuits of commit 4f0888f with the core as a schematic.

@@ -76,7 +76,7 @@ The architecture was reviewed before design work began. Each finding below names
 Review of the first cut
 -----------------------
 
-The first whole circuit was read against its netlists, benches and CI run, and each case below was shown by a run. Finding A1 is the change of the LO buffer that F4 led to, which moves the force gates, and it was checked against the cases of findings R4, R5 and C1.
+The first whole circuit was read against its netlists, benches and CI run, and each case below was shown by a run. Finding A1 is the change of the LO buffer that F4 led to, which moves the force gates, and it was checked against the cases of findings R4, R5 and C1. The figures in the fix column come from runs outside CI whose folders were not kept: F1's from the offset bench run out to 200 ns on the circuits of commit 4f0888f (the core and the first LO buffer as schematics), A1's from the lo_chain and conv benches on the same circuits with the buffer changed (schematics), and F4's as its line says. The rows in the last column ran in the CI run of commit e924376, whose figures are in the last section.
 
 .. list-table::
    :header-rows: 1

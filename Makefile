@@ -6,8 +6,11 @@ BENCHES := conv offset test startup cmfb noise lo_chain powerup
 BENCH ?= conv
 PYTHON_EXE ?= python3
 CORNER ?= tt
+RUN ?= build/signoff/kenduo
+COMMIT ?=
+PLOT_PYTHON ?= python3
 
-.PHONY: conv conv-samples sim crossings test unit rtl layout signoff clean
+.PHONY: conv conv-samples sim crossings test unit rtl layout signoff datasheet clean
 
 # main job: the conv bench at the typical corner, nominal
 conv: rtl layout
@@ -58,6 +61,13 @@ layout: build/layout/mixer_core.gds
 build/layout/mixer_core.gds: layout/core.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/core.py $@
+
+# datasheet tables and plots from a whole sign-off run of signoff/kenduo.toml, e.g.
+# make datasheet COMMIT=8a2fa1e PLOT_PYTHON=venv/bin/python (the plots need matplotlib)
+datasheet:
+	@test -n "$(COMMIT)" || { echo "give the commit of the run: make datasheet COMMIT=..." >&2; exit 1; }
+	python3 scripts/datasheet_table.py $(RUN) $(COMMIT) --output doc/datasheet_tables.inc
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(RUN) $(COMMIT) --out doc/figures
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

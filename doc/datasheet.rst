@@ -1,7 +1,7 @@
 Kenduo datasheet
 ================
 
-Kenduo is a subharmonic double-balanced downconversion mixer on SKY130 (sky130A, 1.8 V devices) for a 2.4 GHz direct-conversion receiver. The RF is multiplied by a square wave at twice the LO frequency, so a 1.2 GHz LO converts a 2.42 GHz tone to a 20 MHz IF. LO that leaks into the RF port mixes to 1.2 GHz instead of DC, where the 1 pF IF load removes it, so LO self-mixing leaves no DC offset at the IF.
+Kenduo is a subharmonic double-balanced downconversion mixer on SKY130 (sky130A, 1.8 V devices) for a 2.4 GHz direct-conversion receiver. The RF is multiplied by a square wave at twice the LO frequency, so a 1.2 GHz LO converts a 2.42 GHz tone to a 20 MHz IF. LO that leaks into the RF port mixes to 1.2 GHz rather than to DC, and the 1 pF IF load filters it.
 
 Two cross-coupled, source-degenerated RF pairs sit above a stacked quadrature LO switch network. An I-driven pair feeds two Q-driven pairs, so the two RF tails carry the stack current in turn on the sign of I times Q, at 2fLO. The IF is taken across PMOS current-source loads held at 0.6 VDD by a common-mode feedback loop. A production test mode forces the four static I/Q states, offsets the RF pairs by 50 mV and latches the sign of the IF into a four-bit register, so the mixer can be tested without a 2.4 GHz source.
 
@@ -10,7 +10,7 @@ Block diagram
 
 ::
 
-     LO_P/N -> lo_ppf -> I -> lo_buffer (I) --\        lo_force (I), lo_force (Q) at the buffers' inputs
+     LO_P/N -> lo_ppf -> I -> lo_buffer (I) --\        lo_force (I), lo_force (Q) at the buffers' second stages
                        -> Q -> lo_buffer (Q) ---> mixer_core <- rf_input <- RF_P/N
                                                    |  (I pair, Q pairs, RF pairs)
               bias (constant gm, start-up, replica) +
@@ -32,7 +32,7 @@ Block diagram
    * - lo_buffer
      - two AC-coupled, self-biased inverter stages, a third stage, weak cross-coupled inverters and drivers, one for I and one for Q
    * - lo_force
-     - transmission gates that force the buffer inputs in test mode, off in normal operation
+     - transmission gates that force each buffer's second-stage input in test mode, off in normal operation
    * - rf_input
      - 2 x 25 ohm termination, 5 pF MIM coupling, gate bias from VB_RF, test offset network
    * - mixer_core

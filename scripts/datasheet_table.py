@@ -70,7 +70,7 @@ ANALOG = [
 
 LOGIC = [
     Line("Self-checking bench failures", "real-number model with the test logic",
-         "model", rows=("logic_bench",), corners=("tt",), digits=0),
+         "RTL and model", rows=("logic_bench",), corners=("tt",), digits=0),
     Line("Unknown outputs after reset", "Icarus reset test",
          "RTL", rows=("logic_reset",), corners=("tt",), digits=0),
     Line("Setup slack", "sky130hd, slow and fast corners, 5 % derate, 50 MHz",

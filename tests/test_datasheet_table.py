@@ -182,7 +182,7 @@ class BadRuns(unittest.TestCase):
         self.assert_fails("report.json", report_text="SIGNOFF OPEN")
 
     def test_report_of_another_design(self):
-        self.assert_fails("not kenduo", report_text=json.dumps(report(name="nokit")))
+        self.assert_fails("not kenduo", report_text=json.dumps(report(name="kenduo_core")))
 
     def test_missing_values(self):
         self.assert_fails("header is None", csv_text="")

@@ -7,7 +7,7 @@ BENCH ?= conv
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: conv conv-samples sim crossings test unit rtl layout signoff clean
+.PHONY: conv conv-samples sim crossings test unit rtl layout signoff clean logic flow
 
 # main job: the conv bench at the typical corner, nominal
 conv: rtl layout
@@ -29,6 +29,14 @@ crossings: rtl layout
 	  signoff sim $(CROSSINGS_CONFIG) $(BENCHES) --corner $$corner --samples 10 \
 	    --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
 	done
+
+# test logic against the model, and its reset test
+logic:
+	signoff sim $(CONFIG) logic --corner tt --samples 0
+
+# test logic through the stock OpenROAD flow on sky130hd, slack at the slow and fast libraries
+flow:
+	signoff sim $(CONFIG) flow --corner tt --samples 0
 
 # what CI runs after .ci/run has installed the tools: unit tests, then every configuration whole
 test: rtl layout

@@ -1,4 +1,4 @@
-# one corner loaded at a time, so no generated or propagated figure mixes corners
+# one corner's library alone
 read_liberty $env(SLACK_LIB)
 read_db $env(RESULTS_DIR)/6_final.odb
 read_sdc $env(SLACK_SDC)

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -6,6 +7,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "flow_report.py")
+BASH = shutil.which("bash")
 STAGES = os.path.join("sky130hd", "test_ctrl", "base")
 FIGURES = ("setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
            "setup_slack_fast_ns", "hold_slack_fast_ns", "route_violations")
@@ -156,6 +158,30 @@ class BadInput(unittest.TestCase):
 
     def test_empty_folder(self):
         self.assertFails("file not found", files={"slack_slow.rpt": None, "slack_fast.rpt": None})
+
+
+class FlowScript(unittest.TestCase):
+
+    def run_script(self, **environment):
+        with tempfile.TemporaryDirectory() as folder:
+            env = dict(os.environ, SIGNOFF_DIR=folder, **environment)
+            return subprocess.run([BASH, os.path.join(ROOT, "scripts", "flow.sh")], capture_output=True,
+                                  text=True, env=env)
+
+    def test_missing_flow(self):
+        result = self.run_script(FLOW_HOME="")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("FLOW_HOME", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing_tool(self):
+        # a path that holds dirname alone
+        with tempfile.TemporaryDirectory() as tools:
+            os.symlink(shutil.which("dirname"), os.path.join(tools, "dirname"))
+            result = self.run_script(PATH=tools)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("openroad is not installed", result.stderr)
+        self.assertEqual(result.stdout, "")
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ class ReadCount(unittest.TestCase):
             read_count("error: the bench did not end within 100 clocks\nfailures = 0\n", "failures")
 
 
-def run_bench(patches=(), remove=()):
+def run_bench(patches=(), remove=(), environment=None):
     """Run the bench on a copy of the sources with the cases' patches applied."""
     with tempfile.TemporaryDirectory() as folder:
         for source in SOURCES:
@@ -59,7 +59,7 @@ def run_bench(patches=(), remove=()):
             os.remove(os.path.join(folder, source))
         result = subprocess.run([sys.executable, SCRIPT, "--rtl", os.path.join(folder, SOURCES[0]),
                                  "--model", os.path.join(folder, SOURCES[1]), "--out", folder],
-                                capture_output=True, text=True)
+                                capture_output=True, text=True, env=environment)
         log = ""
         if os.path.isfile(os.path.join(folder, "logic.log")):
             with open(os.path.join(folder, "logic.log")) as handle:
@@ -118,6 +118,13 @@ class Bench(unittest.TestCase):
         result, figures, _ = run_bench(remove=[SOURCES[1]])
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("kenduo.sv: file not found", result.stderr)
+        self.assertEqual(figures, {})
+
+    def test_missing_simulator(self):
+        with tempfile.TemporaryDirectory() as empty:
+            result, figures, _ = run_bench(environment=dict(os.environ, PATH=empty))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("iverilog is not installed", result.stderr)
         self.assertEqual(figures, {})
 
 

@@ -192,7 +192,7 @@ The slack report reads the final database and the flow's extracted SPEF, with re
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/kenduo.toml logic flow --corner tt --samples 0`` at commit ce9f32b. The logic figures come from the RTL and the real-number model, and the flow figures from the routed layout of test_ctrl.
+From ``signoff sim signoff/kenduo.toml logic flow --corner tt --samples 0`` at commit c0b6d47, with the real-number model of commit 53f4b14. The logic figures come from the RTL and the model, and the flow figures from the routed layout of test_ctrl.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ From ``signoff sim signoff/kenduo.toml logic flow --corner tt --samples 0`` at c
      -
      - 0
 
-The model gives 387.5 mV of IF difference at each strobe, positive in states 0 and 3. The routed block holds 131 instances in 1027 um2, 30 % of the core: 46 tap cells, 13 flip-flops, 47 gates, 4 clock buffers and 21 buffers from repair (13 at the ports, 6 delay gates for hold and 2 from placement). Hold repair after the clock tree raised the flow's worst hold slack from 0.053 to 0.149 ns, against its 0.1 ns margin. The flow bench took 52 s of wall time and 63 s of CPU time, and the logic bench 6 s.
+The model gives 387.5 mV of IF difference at each strobe, positive in states 0 and 3. The routed block holds 131 instances in 1027 um2, 30 % of the core: 46 tap cells, 13 flip-flops, 47 gates, 4 clock buffers and 21 buffers from repair (13 at the ports, 6 delay gates for hold and 2 from placement). Hold repair after the clock tree raised the flow's worst hold slack from 0.053 to 0.149 ns, against its 0.1 ns margin. The flow bench took 49 s of wall time and about 62 s of CPU time, and the logic bench 3 s.
 
 The same database was also timed once, outside CI, with two more libraries of the supply and temperature range (flow/slack.tcl run by hand in that run's folder). sky130_fd_sc_hd__ff_n40C_1v95 gave 14.879 ns of setup and 0.129 ns of hold slack, and sky130_fd_sc_hd__ss_100C_1v60 gave 13.292 and 0.241 ns.
 

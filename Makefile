@@ -30,11 +30,11 @@ crossings: rtl layout
 	    --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
 	done
 
-# test logic against the model, and its reset test
+# the test logic against the model, and its reset test
 logic:
 	signoff sim $(CONFIG) logic --corner tt --samples 0
 
-# test logic through the stock OpenROAD flow on sky130hd, slack at the slow and fast libraries
+# the test logic through the stock OpenROAD flow on sky130hd, slack at the slow and fast libraries
 flow:
 	signoff sim $(CONFIG) flow --corner tt --samples 0
 

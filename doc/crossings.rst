@@ -80,6 +80,12 @@ Results
      - 6.92 mV
      - **7.90 mV**
      - **7.99 mV**
+   * - IF offset sigma, 30 samples (offset, commit 8a2fa1e)
+     - below 8 mV
+     - 7.28 mV
+     - 6.36 mV
+     - 6.79 mV
+     - 7.30 mV
    * - offset window change, worst of 10 samples (offset)
      - at most 0.1 mV
      - 0.024 mV
@@ -135,7 +141,7 @@ Results
      - 18.6 dB
      - 19.2 dB
 
-The IF offset is the one figure that misses or holds with less than 10 % of margin. The sigma of 10 samples reads 8.33 mV at slow_cold_high_vdd and 7.90 and 7.99 mV at the two passives crossings, against 8 mV. The CI corners hold with 30 samples. The case stands in signoff/pending with its figures and the attempt made.
+The IF offset is the one figure that held with less than 10 % of margin. The sigma of 10 samples read 8.33 mV at slow_cold_high_vdd and 7.90 and 7.99 mV at the two passives crossings, against 8 mV. The offset bench was then run with 30 samples at each crossing, the count of the specification's row (``signoff sim crossings/kenduo_crossings.toml offset --corner NAME --samples 30`` at commit 8a2fa1e, extracted core, outside CI). The sigma is 7.28 mV at slow_cold_high_vdd, 6.36 mV at fast_hot_low_vdd, 6.79 mV at slow_passives_low and 7.30 mV at fast_passives_high, so the row holds at every crossing with 30 samples, with 9 % of margin at the thinnest. At every crossing the 10-sample figure is the sigma of the first 10 of these 30 draws, and a sigma from 10 samples carries a relative spread of about 22 %.
 
 The RF pairs' threshold mismatch sets about three quarters of the offset variance. With 30 samples at slow_cold_high_vdd and the core as its schematic (``signoff sim`` of the offset bench outside CI, on copies of the circuits of commit 080ac77), mismatch in the RF devices alone gives 7.55 mV, in the RF degeneration resistors alone 2.85 mV, and in the PMOS loads and their degeneration alone 3.55 mV, against 7.46 mV with every device varied. Each block was held free of mismatch by a very large mult on its instances, which divides the kit's mismatch terms and is not passed to the device. The offset from an RF device's threshold scales with the pair's transconductance times the load, as the conversion gain does, but it is not reduced by the switching efficiency. So a wider RF device (400 x 0.2 um) cut the offset to 5.94 mV at that crossing and cost 1.4 dB of gain, which leaves about 6 % of improvement at equal gain.
 

@@ -1,19 +1,24 @@
 """Time taken by each bench of a sign-off run, summed over its corners and samples.
 
-Each run is one single-threaded ngspice process, so the time from writing its deck (run.sp)
-to the last write of its log (run.log) stands for its CPU time.
+A deck run is one single-threaded ngspice process, so the time from writing its deck (run.sp)
+to the last write of its log (run.log) stands for its CPU time. A command run is timed the same
+way from its command line (command.log.cmd) to its log (command.log), which is its wall time.
 """
 
 import os
 import sys
 
 
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def run_seconds(folder):
-    deck = os.path.join(folder, "run.sp")
-    log = os.path.join(folder, "run.log")
-    if not (os.path.isfile(deck) and os.path.isfile(log)):
-        return None
-    return max(0.0, os.path.getmtime(log) - os.path.getmtime(deck))
+    for start_name, log_name in RUN_FILES:
+        start = os.path.join(folder, start_name)
+        log = os.path.join(folder, log_name)
+        if os.path.isfile(start) and os.path.isfile(log):
+            return max(0.0, os.path.getmtime(log) - os.path.getmtime(start))
+    return None
 
 
 def bench_times(spec_folder):
@@ -26,7 +31,7 @@ def bench_times(spec_folder):
             continue
         total, runs = 0.0, 0
         for root, _, files in os.walk(path):
-            seconds = run_seconds(root) if "run.sp" in files else None
+            seconds = run_seconds(root)
             if seconds is not None:
                 total += seconds
                 runs += 1
@@ -44,7 +49,8 @@ def main():
     except FileNotFoundError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    print("bench        runs   seconds (single-thread ngspice, summed over corners and samples)")
+    print("bench        runs   seconds (summed over corners and samples; deck runs are single-thread"
+          " ngspice, command runs their wall time)")
     for bench, (total, runs) in times.items():
         print(f"{bench:12s} {runs:4d} {total:9.1f}")
     print(f"{'total':12s} {sum(r for _, r in times.values()):4d} {sum(t for t, _ in times.values()):9.1f}")

@@ -1,7 +1,7 @@
 `timescale 1ps / 1fs
 
 module kenduo #(
-    parameter real STEP = 1e-12,
+    parameter real STEP = 2e-12,
     parameter real PORT_GAIN = 0.9,
     parameter real G1 = 8.0e-3,
     parameter real G3 = -0.1,

@@ -1,13 +1,15 @@
 `timescale 1ps / 1fs
 
 module kenduo_tones #(
-    parameter real STEP = 1e-12,
+    parameter real STEP = 2e-12,
     parameter real PORT_GAIN = 0.9,
     parameter real G1 = 8.0e-3,
     parameter real G3 = -0.1,
     parameter real EFFICIENCY = 0.8,
     parameter real LOAD = 1000.0,
     parameter real POLE = 100e6,
+    parameter real TEST_OFFSET = 0.05,
+    parameter real CM_RATIO = 0.6,
     parameter real SUPPLY = 1.8,
     parameter real LO_FREQUENCY = 1.2e9,
     parameter real LO_AMPLITUDE = 0.1,
@@ -18,7 +20,7 @@ module kenduo_tones #(
     parameter real TONE_START = 100e-9,
     parameter real WRITE_START = 0.0,
     parameter real STOP = 350e-9,
-    parameter integer WRITE_EVERY = 5
+    parameter integer WRITE_EVERY = 2
 );
 
   localparam real PI = 3.14159265358979;
@@ -36,7 +38,9 @@ module kenduo_tones #(
       .G3(G3),
       .EFFICIENCY(EFFICIENCY),
       .LOAD(LOAD),
-      .POLE(POLE)
+      .POLE(POLE),
+      .TEST_OFFSET(TEST_OFFSET),
+      .CM_RATIO(CM_RATIO)
   ) dut (
       .VDD(vdd),
       .VSS(vss),

@@ -7,7 +7,7 @@ BENCH ?= conv
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: conv conv-samples sim crossings test unit rtl layout signoff clean
+.PHONY: conv conv-samples sim model agreement iip3-transistors crossings test unit rtl layout signoff clean
 
 # main job: the conv bench at the typical corner, nominal
 conv: rtl layout
@@ -20,6 +20,20 @@ conv-samples: rtl layout
 # one bench at one corner, e.g. make sim BENCH=cmfb CORNER=slow
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the model bench and the agreement bench at one corner, e.g. make model CORNER=slow
+model: rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+
+agreement: rtl layout
+	signoff sim $(CONFIG) agreement --corner $(CORNER) --samples 0 --out build/agreement/$(CORNER)
+
+# two-tone IIP3 of the whole circuit on transistors at the typical corner, outside CI
+# (two 2.2 us transients, about 15 CPU minutes); the run folder keeps two_tone.txt
+iip3-transistors: rtl layout
+	mkdir -p build/iip3_transistors
+	signoff sim $(CONFIG) iip3_transistors --corner tt --samples 0 --out build/iip3_transistors \
+	  > build/iip3_transistors.log 2>&1; status=$$?; cat build/iip3_transistors.log; exit $$status
 
 # every bench once at the crossings of the ranges, 10 samples where a row has any;
 # a row missed at a crossing is printed and the next crossing still runs

@@ -43,10 +43,10 @@ def spice_errors(text):
     return [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
 
 
-def run_deck(corner, deck, name, minutes=20):
+def run_deck(corner, deck, name, parameters=None, minutes=20):
     """Run `deck` (a path under the project) in the corner's folder, after its header and cells.
 
-    The deck's title line stays first, and the corner's header and netlist follow it.
+    The deck's title line stays first, and the corner's header, netlist and `parameters` follow it.
     Returns the log's text. Any ngspice error, a non-zero exit or a time-out raises MeasureError.
     """
     source = os.path.join(ROOT, deck)
@@ -54,7 +54,8 @@ def run_deck(corner, deck, name, minutes=20):
         raise MeasureError(f"{deck}: file not found")
     with open(source) as handle:
         lines = handle.read().split("\n")
-    text = "\n".join([lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines[1:]])
+    settings = [f".param {key}={value!r}" for key, value in (parameters or {}).items()]
+    text = "\n".join([lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"', *settings, *lines[1:]])
     path = corner.path(f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)

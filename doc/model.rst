@@ -1,0 +1,134 @@
+Kenduo real-number model
+========================
+
+model/kenduo.sv is a real-number SystemVerilog model of the whole IP, test path included, for the chip's simulations. Its module ``kenduo`` has the ports of circuits/kenduo.spice in the same order, so it can stand in place of the transistors. Supplies, RF, LO and IF are ``real`` ports in volts, and the test controls and decisions are ``logic``. Every figure that the model gives is labelled as the model's, and its parameters come from block simulations of the transistors at the same corner.
+
+Equations
+---------
+
+The model is updated on a fixed time step Δt (2 ps by default) in one loop, which reads the inputs and writes IF_P and IF_N. The gate voltage of the RF pairs is the differential port voltage scaled by the input network's port-to-gate ratio, plus the test offset when TEST_EN is high:
+
+.. math::
+
+   v_g = A_{in} (V_{RF\_P} - V_{RF\_N}) + V_{test} \cdot \mathrm{TEST\_EN}
+
+The RF pairs turn it into a differential current with a cubic term. Beyond the cubic's turning point the current is held at its peak, so a large input limits instead of folding back:
+
+.. math::
+
+   i_{rf} = G_1 v + G_3 v^3, \qquad |v| \le \sqrt{G_1 / (-3 G_3)} \ \text{when}\ G_3 < 0
+
+The switches multiply that current by sign(I) sign(Q) at twice the LO frequency. In normal mode sign(I) is the sign of LO_P - LO_N, and sign(Q) is the sign of its change over one step, which leads it by a quarter period. The switching efficiency η scales the product, since real gate edges and the tails' capacitance let the off pair conduct for part of each half period. With FORCE_EN high the switches are static, so η does not apply, and the signs come from SIGN_I and SIGN_Q (high is +1, low is -1):
+
+.. math::
+
+   s = \eta \,\mathrm{sign}(v_{LO}) \,\mathrm{sign}(\Delta v_{LO}) \quad \text{(normal)}, \qquad
+   s = (\pm 1)(\pm 1) \quad \text{(forced)}
+
+The differential IF voltage is the switched current through the load R and a first-order IF pole f\ :sub:`p`. The pole is discrete-time, exact for a current held over one step:
+
+.. math::
+
+   v_{IF}[n] = a \, v_{IF}[n-1] + (1 - a) \, R \, s \, i_{rf}, \qquad a = e^{-2 \pi f_p \Delta t}
+
+IF_P and IF_N sit at V\ :sub:`CM` ± v\ :sub:`IF`/2, with V\ :sub:`CM` = VSS + k\ :sub:`CM` (VDD - VSS). A positive I-times-Q product with the positive test offset puts IF_P above IF_N. On each rising edge of STROBE the StrongARM sets DECISION_P to IF_P > IF_N and DECISION_N to its complement, and the SR latch holds them until the next edge. Before the first strobe both are unknown (x).
+
+From these, the conversion gain at the IF f\ :sub:`IF` and the input-referred intercept at the port are:
+
+.. math::
+
+   CG = \frac{2}{\pi} \, \eta \, G_1 \, R \, A_{in} \big/ \sqrt{1 + (f_{IF}/f_p)^2}, \qquad
+   A_{IIP3} = \sqrt{\tfrac{4}{3} \, G_1 / |G_3|} \,\big/\, A_{in}
+
+and the intercept power is A\ :sub:`IIP3`\ :sup:`2` over 100 ohm.
+
+Parameters
+----------
+
+All parameters are module parameters of type ``real``. The defaults lie near the typical corner, and the benches set every one from the block simulations below. R is the differential IF voltage per ampere of differential core current, which is half the impedance that a floating source between IF_P and IF_N sees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+     - block simulation (benches/)
+   * - STEP
+     - 2e-12
+     - time step Δt, s
+     - none
+   * - PORT_GAIN
+     - 0.9
+     - A\ :sub:`in`, gate over port voltage at 2.42 GHz
+     - model_rf_pair.sp: AC of rf_input into the pairs, switches held in state (+,+), drains at 0.6 VDD
+   * - G1, G3
+     - 8.0e-3, -0.1
+     - S and A/V\ :sup:`3` of the pairs
+     - model_rf_pair.sp: DC sweep of the gate difference from -0.2 to 0.2 V about VB_RF from the bias block, switches held on, drains at 0.6 VDD; odd part fitted over ±0.1 V, the two-tone gate peak at the upper model level
+   * - EFFICIENCY
+     - 0.8
+     - η
+     - model_switching.sp: bias, LO chain and core, drains at 0.6 VDD, gate difference +20 mV then -20 mV; half the change of the 2.4 GHz drain-current phasor over (4/π) i\ :sub:`rf`\ (20 mV)
+   * - POLE
+     - 100e6
+     - f\ :sub:`p`, Hz
+     - model_load.sp: AC current into IF_P and out of IF_N of the top, switches frozen by the force gates, 1 pF a side; the -3 dB frequency
+   * - LOAD
+     - 1000
+     - R, ohm
+     - model_load.sp: transient of the top with the LO running and a 20 uA, 20 MHz differential current from 50 ns; the impedance at 20 MHz from 150 to 200 ns (settled against 100 to 150 ns), raised by the pole to its low-frequency value
+   * - TEST_OFFSET
+     - 0.05
+     - V\ :sub:`test`, V
+     - model_rf_pair.sp: operating point of rf_input with TEST_EN high, GRF_P - GRF_N
+   * - CM_RATIO
+     - 0.6
+     - k\ :sub:`CM`
+     - model_load.sp: IF common mode from 150 to 200 ns of the transient, over VDD
+
+Each block simulation includes the corner's header and the bench's netlist, in which mixer_core is the capacitance-only extraction of build/layout/mixer_core.gds and the other blocks are schematics. A reading taken from two windows must agree within 0.2 % between them, or the bench fails.
+
+Use
+---
+
+The model is compiled with Icarus Verilog (``iverilog -g2012``) and run with ``vvp -n``. Its update loop never stops, so a testbench ends the run with ``$finish``. At the default step a microsecond of model time takes about 4 s. model/kenduo_tones.sv is the testbench top of the model benches: it drives the LO at 1.2 GHz and one or two RF tones at the port, and writes time, IF difference and port voltage to the file given by ``+out=``. Its parameters are set with ``iverilog -P``.
+
+Benches
+-------
+
+Two command benches in signoff/kenduo.toml run the block simulations at the corner that they are given, with their cells listed in ``cell``. The conversion-gain transient is never one of them.
+
+The model bench (scripts/model_bench.py, ``make model CORNER=tt``) then runs the model with two tones of equal power at 2.42 and 2.421 GHz, at -25 and -15 dBm a tone at the port. The IF tones are at 20 and 21 MHz and the IM3 products at 19 and 22 MHz. Each level is read in two successive 1 us windows from 50 ns, which must agree within 0.05 dB, and the second is used. The port power of each tone is read from the same window. The IIP3 of each tone is P\ :sub:`in` + (P\ :sub:`fund` - P\ :sub:`IM3`)/2, from its own fundamental and its own IM3 neighbour, and ``iip3_dbm`` is the lowest of the four figures. The run fails if the IM3 products rise by other than 3 ± 0.1 dB per dB between the levels, or the fundamentals by other than 1 ± 0.05. The bench writes two_tone.txt in its run folder, with the header ``input_dbm fundamental_dbm im3_dbm`` and one row a level (port power a tone, and the power mean of the two tones at the differential IF, as Vpk squared over 100 ohm). It also prints the model's conversion gain, ``cg_db``, read as the agreement bench reads it.
+
+The agreement bench (scripts/agreement_bench.py, ``make agreement CORNER=tt``) runs the model with -30 dBm at 2.42 GHz from 100 ns, and the transistors through benches/agreement_conv.sp, which is the conv bench's 2.42 GHz transient. Both gains are read by scripts/conv_post.py's window, 50 to 250 ns after the tone starts, and ``cg_error_db`` is the magnitude of their difference.
+
+Figures
+-------
+
+Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commit COMMIT. The transistor conversion gain is the whole circuit with the extracted core.
+
+FIGURES_TABLE
+
+Transistor IIP3
+---------------
+
+``make iip3-transistors`` runs the same two-tone test on the whole circuit with the extracted core at tt, outside CI (benches/iip3_transistors.sp through scripts/iip3_transistors.py). The tones start with the LO, each level is a 2.2 us transient at 5 ps steps (10 ps at most), and the two 1 us windows from 200 ns must agree within 0.1 dB. The arithmetic and the slope checks are the model bench's.
+
+TRANSISTOR_TABLE
+
+Planted fault
+-------------
+
+tests/faults/rf_gate_bias_on_one_side.patch lands the RF_N gate-bias resistor on GRF_P, as a copied line left half edited would. GRF_N then sits at VSS and the RF_N devices are off, so the transistors lose about 6 dB. The model's pair sweep drives both gates from VB_RF, so the model keeps its gain and the agreement row misses. FAULT_FIGURES
+
+The intercept row is not the fault's target, because no plausible slip moves it past its limit. The pairs are pseudo-differential, each device with its own 50 ohm and no shared tail source, so the difference of their currents stays nearly linear at any bias. In the pair sweep, slips in the bias block that cut the stack current to half or less (the replica RF device drawn 400 um wide instead of 40 um, or the constant-gm resistor 130 um long instead of 13 um) moved the intercept that G1, G3 and A\ :sub:`in` give by less than 3 dB (7.8 and 12.8 dBm against 10.6 dBm at tt, run outside CI on patched copies of the netlist, not kept). A pair in weak inversion, whose cubic is largest, has G1/G3 = 24 (n kT/q)\ :sup:`2`, which with n = 1.3 puts the intercept near -4 dBm at the port, still above the limit of -8 dBm.
+
+Failures met
+------------
+
+Load from the frozen switches
+   With the load taken from the AC run with the switches frozen (1016 ohm, pole 79.6 MHz at tt), the model's gain equation gave 10.0 dB against 8.87 dB on the transistors. The stack draws 2.43 mA with the LO running against 2.06 mA static, and the loads and the stack then present 886 ohm at 20 MHz instead of 985 ohm. A transient of the top with the LO running and a 20 MHz differential current now sets the load's level, and the AC run sets only the pole.
+
+Residual error at the typical corner
+   The model stays 0.26 dB above the transistors at tt. A copy of model_switching.sp with rf_input and a -30 dBm port tone in place of the gate difference (run outside CI at commit c534491, not kept) gave a port-to-gate ratio of 0.904 against 0.916 from the AC run, and an efficiency of 0.653 against 0.664 from the DC gate difference. The switching pairs load the gates a little more than the frozen ones, and the pairs follow a 2.42 GHz gate less well than a DC one. The two account for the 0.26 dB. They stay in the model, because its parameters come from block simulations and never from a conversion transient.

@@ -45,7 +45,7 @@ and the intercept power is A\ :sub:`IIP3`\ :sup:`2` over 100 ohm.
 Parameters
 ----------
 
-All parameters are module parameters of type ``real``. The defaults lie near the typical corner, and the benches set every one from the block simulations below. R is the differential IF voltage per ampere of differential core current, which is half the impedance that a floating source between IF_P and IF_N sees.
+All parameters are module parameters of type ``real``. The defaults are the typical corner's figures below, and the benches set every one from the block simulations at their own corner. With the defaults, a forced state with the test offset gives about 0.37 V of IF difference. R is the differential IF voltage per ampere of differential core current, which is half the impedance that a floating source between IF_P and IF_N sees.
 
 .. list-table::
    :header-rows: 1
@@ -59,27 +59,27 @@ All parameters are module parameters of type ``real``. The defaults lie near the
      - time step Δt, s
      - none
    * - PORT_GAIN
-     - 0.9
+     - 0.916
      - A\ :sub:`in`, gate over port voltage at 2.42 GHz
      - model_rf_pair.sp: AC of rf_input into the pairs, switches held in state (+,+), drains at 0.6 VDD
    * - G1, G3
-     - 8.0e-3, -0.1
+     - 8.35e-3, -11.6e-3
      - S and A/V\ :sup:`3` of the pairs
      - model_rf_pair.sp: DC sweep of the gate difference from -0.2 to 0.2 V about VB_RF from the bias block, switches held on, drains at 0.6 VDD; odd part fitted over ±0.1 V, the two-tone gate peak at the upper model level
    * - EFFICIENCY
-     - 0.8
+     - 0.664
      - η
      - model_switching.sp: bias, LO chain and core, drains at 0.6 VDD, gate difference +20 mV then -20 mV; half the change of the 2.4 GHz drain-current phasor over (4/π) i\ :sub:`rf`\ (20 mV)
    * - POLE
-     - 100e6
+     - 79.6e6
      - f\ :sub:`p`, Hz
      - model_load.sp: AC current into IF_P and out of IF_N of the top, switches frozen by the force gates, 1 pF a side; the -3 dB frequency
    * - LOAD
-     - 1000
+     - 914
      - R, ohm
      - model_load.sp: transient of the top with the LO running and a 20 uA, 20 MHz differential current from 50 ns; the impedance at 20 MHz from 150 to 200 ns (settled against 100 to 150 ns), raised by the pole to its low-frequency value
    * - TEST_OFFSET
-     - 0.05
+     - 0.0486
      - V\ :sub:`test`, V
      - model_rf_pair.sp: operating point of rf_input with TEST_EN high, GRF_P - GRF_N
    * - CM_RATIO
@@ -92,7 +92,7 @@ Each block simulation includes the corner's header and the bench's netlist, in w
 Use
 ---
 
-The model is compiled with Icarus Verilog (``iverilog -g2012``) and run with ``vvp -n``. Its update loop never stops, so a testbench ends the run with ``$finish``. At the default step a microsecond of model time takes about 4 s. model/kenduo_tones.sv is the testbench top of the model benches: it drives the LO at 1.2 GHz and one or two RF tones at the port, and writes time, IF difference and port voltage to the file given by ``+out=``. Its parameters are set with ``iverilog -P``.
+The model is compiled with Icarus Verilog (``iverilog -g2012``) and run with ``vvp -n``. Its update loop never stops, so a testbench ends the run with ``$finish``. At the default step a microsecond of model time takes about 5 s. model/kenduo_tones.sv is the testbench top of the model benches: it drives the LO at 1.2 GHz and one or two RF tones at the port, and writes time, IF difference and port voltage to the file given by ``+out=``. Its parameters are set with ``iverilog -P``.
 
 Benches
 -------
@@ -106,21 +106,177 @@ The agreement bench (scripts/agreement_bench.py, ``make agreement CORNER=tt``) r
 Figures
 -------
 
-Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commit COMMIT. The transistor conversion gain is the whole circuit with the extracted core.
+Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commits 6723518 (tt) and 2f9a9cb (slow and fast), whose model, benches and scripts are the same. The transistor conversion gain is the whole circuit with the extracted core.
 
-FIGURES_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - A\ :sub:`in` (PORT_GAIN)
+     -
+     - 0.9157
+     - 0.9237
+     - 0.9053
+   * - G1 (mS)
+     -
+     - 8.347
+     - 7.117
+     - 9.621
+   * - G3 (mA/V\ :sup:`3`)
+     -
+     - -11.55
+     - -16.38
+     - -8.706
+   * - η (EFFICIENCY)
+     -
+     - 0.6637
+     - 0.6583
+     - 0.6941
+   * - load with the switches frozen, low frequency (ohm)
+     -
+     - 1016
+     - 1220
+     - 871.1
+   * - load with the LO running, at 20 MHz (ohm)
+     -
+     - 886.0
+     - 1079
+     - 756.2
+   * - R (LOAD, ohm)
+     -
+     - 913.5
+     - 1131
+     - 772.3
+   * - f\ :sub:`p` (POLE, MHz)
+     -
+     - 79.56
+     - 63.81
+     - 96.37
+   * - V\ :sub:`test` (TEST_OFFSET, mV)
+     -
+     - 48.64
+     - 43.97
+     - 53.23
+   * - stack current, static and with the LO running (mA)
+     -
+     - 2.058, 2.428
+     - 1.344, 1.475
+     - 3.018, 3.515
+   * - IF common mode (V)
+     -
+     - 1.076
+     - 0.9687
+     - 1.183
+   * - IIP3, model (model.iip3_dbm)
+     - at least -8 dBm
+     - 10.552 dBm
+     - 8.236 dBm
+     - 12.514 dBm
+   * - IM3 and fundamental slopes, model
+     - 3 ± 0.1, 1 ± 0.05
+     - 3.000, 0.994
+     - 3.000, 0.989
+     - 3.000, 0.996
+   * - conversion gain, model
+     -
+     - 9.133 dB
+     - 9.465 dB
+     - 9.281 dB
+   * - conversion gain, transistors with the extracted core
+     -
+     - 8.872 dB
+     - 9.128 dB
+     - 9.072 dB
+   * - gain error (agreement.cg_error_db)
+     - at most 1 dB
+     - 0.261 dB
+     - 0.337 dB
+     - 0.208 dB
+   * - CPU time, model and agreement benches
+     - 2 and 5 min
+     - 76 and 115 s
+     - 75 and 113 s
+     - 72 and 109 s
 
 Transistor IIP3
 ---------------
 
 ``make iip3-transistors`` runs the same two-tone test on the whole circuit with the extracted core at tt, outside CI (benches/iip3_transistors.sp through scripts/iip3_transistors.py). The tones start with the LO, each level is a 2.2 us transient at 5 ps steps (10 ps at most), and the two 1 us windows from 200 ns must agree within 0.1 dB. The arithmetic and the slope checks are the model bench's.
 
-TRANSISTOR_TABLE
+The figures below are from the command that ``make iip3-transistors`` runs, ``signoff sim signoff/kenduo.toml iip3_transistors --corner tt --samples 0``, at commit 2f9a9cb, and from the model bench at tt in the table above. IF powers are the power mean of the two tones in the second window (two_tone.txt). The two windows of each transistor run agreed within 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (tt)
+     - transistors, extracted core
+     - model
+   * - port power a tone, lower level
+     - -25.098 dBm
+     - -25.003 dBm
+   * - fundamental at the IF, a tone
+     - -16.232 dBm
+     - -15.889 dBm
+   * - IM3 at the IF, a tone
+     - -85.590 dBm
+     - -87.089 dBm
+   * - IIP3 at the lower level, lowest tone
+     - 9.573 dBm
+     - 10.584 dBm
+   * - port power a tone, upper level
+     - -15.098 dBm
+     - -15.003 dBm
+   * - fundamental at the IF, a tone
+     - -6.191 dBm
+     - -5.954 dBm
+   * - IM3 at the IF, a tone
+     - -56.392 dBm
+     - -57.089 dBm
+   * - IIP3 at the upper level, lowest tone
+     - 10.002 dBm
+     - 10.552 dBm
+   * - IM3 and fundamental slopes
+     - 2.918, 1.004
+     - 3.000, 0.994
+   * - iip3_dbm, lowest of the four
+     - 9.573 dBm
+     - 10.552 dBm
+   * - CPU time
+     - 763 s
+     - 76 s
+
+The model's intercept is 1.0 dB above the transistors' at the lower level and 0.55 dB above at the upper one. The transistors' IM3 slope of 2.92 shows a small fifth-order share, which the model's cubic leaves out.
 
 Planted fault
 -------------
 
-tests/faults/rf_gate_bias_on_one_side.patch lands the RF_N gate-bias resistor on GRF_P, as a copied line left half edited would. GRF_N then sits at VSS and the RF_N devices are off, so the transistors lose about 6 dB. The model's pair sweep drives both gates from VB_RF, so the model keeps its gain and the agreement row misses. FAULT_FIGURES
+tests/faults/rf_gate_bias_on_one_side.patch lands the RF_N gate-bias resistor on GRF_P, as a copied line left half edited would. GRF_N then sits at VSS and the RF_N devices are off, so the transistors lose about 6 dB. The model's pair sweep drives both gates from VB_RF, so the model keeps its gain and the agreement row misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, with the fault
+     - tt
+     - slow
+     - fast
+   * - conversion gain, model
+     - 11.244 dB
+     - 11.299 dB
+     - 11.646 dB
+   * - conversion gain, transistors with the extracted core
+     - 2.838 dB
+     - 2.407 dB
+     - 2.621 dB
+   * - gain error (limit at most 1 dB)
+     - 8.406 dB
+     - 8.892 dB
+     - 9.025 dB
+
+These are the agreement bench's figures in the faulted copy that ``signoff run signoff/kenduo.toml --only faults -j 1`` made at commit 6723518. That run was stopped once the faulted copy had given these figures, before its clean side, which is the whole specification, had run; the clean figures are those of the table in Figures. The model's gain rises because the load run, which simulates the top, sees the stack with its RF_N devices off and a higher load, while the pair sweep does not see the dead gate.
 
 The intercept row is not the fault's target, because no plausible slip moves it past its limit. The pairs are pseudo-differential, each device with its own 50 ohm and no shared tail source, so the difference of their currents stays nearly linear at any bias. In the pair sweep, slips in the bias block that cut the stack current to half or less (the replica RF device drawn 400 um wide instead of 40 um, or the constant-gm resistor 130 um long instead of 13 um) moved the intercept that G1, G3 and A\ :sub:`in` give by less than 3 dB (7.8 and 12.8 dBm against 10.6 dBm at tt, run outside CI on patched copies of the netlist, not kept). A pair in weak inversion, whose cubic is largest, has G1/G3 = 24 (n kT/q)\ :sup:`2`, which with n = 1.3 puts the intercept near -4 dBm at the port, still above the limit of -8 dBm.
 
@@ -131,4 +287,4 @@ Load from the frozen switches
    With the load taken from the AC run with the switches frozen (1016 ohm, pole 79.6 MHz at tt), the model's gain equation gave 10.0 dB against 8.87 dB on the transistors. The stack draws 2.43 mA with the LO running against 2.06 mA static, and the loads and the stack then present 886 ohm at 20 MHz instead of 985 ohm. A transient of the top with the LO running and a 20 MHz differential current now sets the load's level, and the AC run sets only the pole.
 
 Residual error at the typical corner
-   The model stays 0.26 dB above the transistors at tt. A copy of model_switching.sp with rf_input and a -30 dBm port tone in place of the gate difference (run outside CI at commit c534491, not kept) gave a port-to-gate ratio of 0.904 against 0.916 from the AC run, and an efficiency of 0.653 against 0.664 from the DC gate difference. The switching pairs load the gates a little more than the frozen ones, and the pairs follow a 2.42 GHz gate less well than a DC one. The two account for the 0.26 dB. They stay in the model, because its parameters come from block simulations and never from a conversion transient.
+   The model stays 0.26 dB above the transistors at tt. A copy of model_switching.sp with rf_input and a -30 dBm port tone in place of the gate difference (run outside CI at commit c534491, not kept) gave a port-to-gate ratio of 0.904 against 0.916 from the AC run, and an efficiency of 0.653 against 0.664 from the DC gate difference. The switching pairs load the gates a little more than the frozen ones, and the switched current follows a 2.42 GHz gate a little less than a DC one. The two account for the 0.26 dB. They stay in the model, because its parameters come from block simulations and never from a conversion transient.

@@ -2,13 +2,13 @@
 
 module kenduo #(
     parameter real STEP = 2e-12,
-    parameter real PORT_GAIN = 0.9,
-    parameter real G1 = 8.0e-3,
-    parameter real G3 = -0.1,
-    parameter real EFFICIENCY = 0.8,
-    parameter real LOAD = 1000.0,
-    parameter real POLE = 100e6,
-    parameter real TEST_OFFSET = 0.05,
+    parameter real PORT_GAIN = 0.916,
+    parameter real G1 = 8.35e-3,
+    parameter real G3 = -11.6e-3,
+    parameter real EFFICIENCY = 0.664,
+    parameter real LOAD = 914.0,
+    parameter real POLE = 79.6e6,
+    parameter real TEST_OFFSET = 0.0486,
     parameter real CM_RATIO = 0.6
 ) (
     input  real  VDD,

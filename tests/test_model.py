@@ -73,7 +73,7 @@ class TestStates(unittest.TestCase):
         self.assertEqual(found["idle"][3:], ["x", "x"])
         self.assertAlmostEqual(float(found["idle"][1]), 0.0, places=9)
         self.assertAlmostEqual(float(found["idle"][2]), 1.08, places=6)
-        # default parameters: (8 mS x 50 mV - 0.1 x (50 mV)^3) x 1 kohm, the switches static
+        # (8 mS x 50 mV - 0.1 A/V^3 x (50 mV)^3) x 1 kohm, the switches static, so no efficiency
         for state, sign in ((0, 1), (1, -1), (2, -1), (3, 1)):
             words = found[f"state{state}"]
             self.assertAlmostEqual(float(words[2]), sign * 0.3875, delta=1e-3)

@@ -7,7 +7,9 @@ module kenduo_states_tb;
   logic decision_p, decision_n;
   logic [3:0] register;
 
-  kenduo dut (
+  kenduo #(
+      .G1(8e-3), .G3(-0.1), .EFFICIENCY(0.8), .LOAD(1000.0), .TEST_OFFSET(0.05), .CM_RATIO(0.6)
+  ) dut (
       .VDD(vdd), .VSS(vss), .RF_P(zero), .RF_N(zero), .LO_P(zero), .LO_N(zero),
       .IF_P(if_p), .IF_N(if_n), .TEST_EN(test_en), .FORCE_EN(force_en),
       .SIGN_I(sign_i), .SIGN_Q(sign_q), .STROBE(strobe),

@@ -12,10 +12,22 @@ from measure import MeasureError, fail, read_values  # noqa: E402
 from simulate import Corner, run_deck  # noqa: E402
 
 
+# the conv bench's own bound on the IF drift across its window
+DRIFT = 0.1e-3
+
+
 def transistor_gain(corner):
     run_deck(corner, "benches/agreement_conv.sp", "agreement_conv")
-    rf_start = read_values(corner.path("conv_values.txt"), ["rf_start"])["rf_start"]
-    return conv_post.run_figures(corner.path("conv_wanted.txt"), conv_post.WANTED, rf_start)["gain_db"]
+    return read_transistor_gain(corner.folder)
+
+
+def read_transistor_gain(folder):
+    """Gain in dB and IF drift in V of the transistors' conv transient in `folder`."""
+    rf_start = read_values(os.path.join(folder, "conv_values.txt"), ["rf_start"])["rf_start"]
+    run = conv_post.run_figures(os.path.join(folder, "conv_wanted.txt"), conv_post.WANTED, rf_start)
+    if abs(run["drift"]) > DRIFT:
+        raise MeasureError(f"transistor IF drifts by {run['drift'] * 1e3:.3f} mV across the window")
+    return run["gain_db"], run["drift"]
 
 
 def gain_error(model_db, transistor_db):
@@ -26,9 +38,10 @@ def figures(corner):
     parameters, readings = model_params.extract(corner)
     model_params.write_parameters(corner.path("model_parameters.txt"), parameters)
     model_db = model_bench.conversion_gain(corner, parameters)
-    transistor_db = transistor_gain(corner)
+    transistor_db, drift = transistor_gain(corner)
     printed = [(name, f"{value:.4g}") for name, value in readings.items()]
-    printed += [("cg_model_db", f"{model_db:.3f}"), ("cg_transistor_db", f"{transistor_db:.3f}"),
+    printed += [("if_drift_mv", f"{drift * 1e3:.4f}"),
+                ("cg_model_db", f"{model_db:.3f}"), ("cg_transistor_db", f"{transistor_db:.3f}"),
                 ("cg_error_db", f"{gain_error(model_db, transistor_db):.3f}")]
     return printed
 

@@ -52,9 +52,18 @@ def conversion_gain(corner, parameters):
     run_model(corner.folder, "kenduo_tones", settings, "model_conv", [f"+out={output}"])
     time, difference, port = read_table(output, columns=3).T
     start = rf_start + conv_post.SETTLING
+    middle = start + conv_post.WINDOW / 2
     stop = start + conv_post.WINDOW
-    gain = tone.amplitude(time, difference, conv_post.IF, start, stop) / tone.amplitude(time, port, conv_post.WANTED, start, stop)
-    return 20 * math.log10(gain)
+
+    def gain_db(first, last):
+        output = tone.amplitude(time, difference, conv_post.IF, first, last)
+        return 20 * math.log10(output / tone.amplitude(time, port, conv_post.WANTED, first, last))
+
+    # the halves hold two IF periods each
+    early, late = gain_db(start, middle), gain_db(middle, stop)
+    if abs(early - late) > 0.01:
+        raise MeasureError(f"model gain not settled: {early:.3f} dB then {late:.3f} dB")
+    return gain_db(start, stop)
 
 
 def figures(corner):

@@ -106,7 +106,7 @@ The agreement bench (scripts/agreement_bench.py, ``make agreement CORNER=tt``) r
 Figures
 -------
 
-Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commits 6723518 (tt) and 2f9a9cb (slow and fast), whose model, benches and scripts are the same. The transistor conversion gain is the whole circuit with the extracted core.
+Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commits 91d18cf (tt) and 2f9a9cb (slow and fast). The benches of 91d18cf add two settling checks to those of 2f9a9cb, and gave the same figures at tt on both. The transistor conversion gain is the whole circuit with the extracted core.
 
 .. list-table::
    :header-rows: 1

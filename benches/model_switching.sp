@@ -16,7 +16,7 @@ xbuf_q q_p q_n loq_p loq_n force_q_p force_q_n vdd 0 lo_buffer
 xforce_i force_i_p force_i_n 0 0 vdd 0 lo_force
 xforce_q force_q_p force_q_n 0 0 vdd 0 lo_force
 
-* gates at vb_rf with a dc difference that reverses halfway
+* gates at vb_rf with a dc difference that reverses halfway; the script sets difference and reverse
 xbias vb_rf vcm_ref vbn vdd 0 bias
 vdiff gate_diff 0 pwl(0 {difference} {reverse} {difference} {reverse + 10p} {-difference})
 bgate_p gate_p 0 v = v(vb_rf) + v(gate_diff) / 2
@@ -28,15 +28,12 @@ xcore out_p out_n gate_p gate_n loi_p loi_n loq_p loq_n 0 mixer_core
 vout_p out_p 0 {0.6 * vdd}
 vout_n out_n 0 {0.6 * vdd}
 
-.param difference=20m
-.param reverse=20n
-.param stop=40n
-
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2p 40n 0 5p
+* the lo chain settles slowest with the passives high at the fast corner, within about 35 ns
+tran 2p 80n 0 5p
 let core_current = i(vout_p) - i(vout_n)
 let stack_current = -i(vout_p) - i(vout_n)
 wrdata model_switching.txt core_current stack_current v(gate_diff)

@@ -13,7 +13,7 @@ FIT_SPAN = 0.1
 
 # switch-current run: gate difference, its reversal and the 2fLO windows
 SWITCH_DIFFERENCE = 20e-3
-SWITCH_REVERSE = 20e-9
+SWITCH_REVERSE = 40e-9
 SWITCH_WINDOW = 2.5e-9
 SWITCH_FREQUENCY = 2.4e9
 
@@ -141,7 +141,8 @@ def extract(corner):
     load = load_resistance(impedance, LOAD_FREQUENCY, pole)
     if_common_mode = tone.average(time, common_mode, middle, last)
 
-    run_deck(corner, "benches/model_switching.sp", "model_switching")
+    run_deck(corner, "benches/model_switching.sp", "model_switching",
+             {"difference": SWITCH_DIFFERENCE, "reverse": SWITCH_REVERSE})
     switch = read_table(corner.path("model_switching.txt"), header=["time", "core_current", "stack_current", "v(gate_diff)"])
     efficiency = switching_efficiency(switch[:, 0], switch[:, 1], g1, g3)
     stack_running = tone.average(switch[:, 0], switch[:, 2], SWITCH_REVERSE - 2 * SWITCH_WINDOW, SWITCH_REVERSE)

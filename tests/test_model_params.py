@@ -59,12 +59,13 @@ class CubicFit(unittest.TestCase):
 def switch_run(efficiency, g1=8e-3, g3=-0.01, difference=20e-3, feedthrough=30e-6, drift=0.0):
     """Differential drain current of a switching stack: a square wave at 2.4 GHz whose amplitude
     is the static current times `efficiency`, plus feedthrough that ignores the gates, with the
-    gate difference reversed at 20 ns."""
-    time = numpy.arange(0, 40e-9 + 1e-13, 2e-12)
+    gate difference reversed at the bench's time and held for as long again."""
+    reverse = model_params.SWITCH_REVERSE
+    time = numpy.arange(0, 2 * reverse + 1e-13, 2e-12)
     static = g1 * difference + g3 * difference ** 3
-    sign = numpy.where(time < 20e-9, 1.0, -1.0)
+    sign = numpy.where(time < reverse, 1.0, -1.0)
     current = sign * efficiency * static * numpy.sign(numpy.sin(2 * math.pi * 2.4e9 * time + 0.3))
-    current += feedthrough * numpy.cos(2 * math.pi * 2.4e9 * time) * (1 + drift * time / 40e-9)
+    current += feedthrough * numpy.cos(2 * math.pi * 2.4e9 * time) * (1 + drift * time / (2 * reverse))
     return time, current
 
 
@@ -91,7 +92,7 @@ class SwitchingEfficiency(unittest.TestCase):
 
     def test_short_run_refused(self):
         time, current = switch_run(0.66)
-        keep = time < 21e-9
+        keep = time < model_params.SWITCH_REVERSE + 1e-9
         with self.assertRaises(MeasureError):
             model_params.switching_efficiency(time[keep], current[keep], 8e-3, -0.01)
 

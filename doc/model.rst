@@ -106,7 +106,7 @@ The agreement bench (scripts/agreement_bench.py, ``make agreement CORNER=tt``) r
 Figures
 -------
 
-Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commits 91d18cf (tt) and 2f9a9cb (slow and fast). The benches of 91d18cf add two settling checks to those of 2f9a9cb, and gave the same figures at tt on both. The transistor conversion gain is the whole circuit with the extracted core.
+Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commit 082d5d5. The transistor conversion gain is the whole circuit with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +133,9 @@ Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model
      - -8.706
    * - η (EFFICIENCY)
      -
-     - 0.6637
-     - 0.6583
-     - 0.6941
+     - 0.6632
+     - 0.6577
+     - 0.6940
    * - load with the switches frozen, low frequency (ohm)
      -
      - 1016
@@ -163,9 +163,9 @@ Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model
      - 53.23
    * - stack current, static and with the LO running (mA)
      -
-     - 2.058, 2.428
-     - 1.344, 1.475
-     - 3.018, 3.515
+     - 2.058, 2.433
+     - 1.344, 1.485
+     - 3.018, 3.516
    * - IF common mode (V)
      -
      - 1.076
@@ -183,9 +183,9 @@ Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model
      - 3.000, 0.996
    * - conversion gain, model
      -
-     - 9.133 dB
-     - 9.465 dB
-     - 9.281 dB
+     - 9.127 dB
+     - 9.457 dB
+     - 9.279 dB
    * - conversion gain, transistors with the extracted core
      -
      - 8.872 dB
@@ -193,21 +193,69 @@ Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model
      - 9.072 dB
    * - gain error (agreement.cg_error_db)
      - at most 1 dB
-     - 0.261 dB
-     - 0.337 dB
-     - 0.208 dB
+     - 0.254 dB
+     - 0.329 dB
+     - 0.207 dB
    * - CPU time, model and agreement benches
      - 2 and 5 min
-     - 76 and 115 s
-     - 75 and 113 s
-     - 72 and 109 s
+     - 86 and 126 s
+     - 85 and 125 s
+     - 82 and 119 s
+
+Both benches were also run once at the four crossings of the specification's ranges that crossings/kenduo_crossings.toml adds, with ``signoff sim crossings/kenduo_crossings.toml model --corner CROSSING --samples 0`` and the same for agreement, at commit 082d5d5, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss, -40 C, 1.98 V
+     - ff, 105 C, 1.62 V
+     - ss, -40 C, 1.62 V, passives low
+     - ff, 105 C, 1.98 V, passives high
+   * - η
+     -
+     - 0.6475
+     - 0.6926
+     - 0.7330
+     - 0.6273
+   * - R (ohm)
+     -
+     - 1049
+     - 708.4
+     - 855.5
+     - 1035
+   * - IIP3, model
+     - at least -8 dBm
+     - 9.064 dBm
+     - 11.910 dBm
+     - 9.203 dBm
+     - 11.454 dBm
+   * - conversion gain, model
+     -
+     - 9.092 dB
+     - 8.301 dB
+     - 10.618 dB
+     - 8.221 dB
+   * - conversion gain, transistors with the extracted core
+     -
+     - 8.762 dB
+     - 8.090 dB
+     - 10.371 dB
+     - 7.946 dB
+   * - gain error
+     - at most 1 dB
+     - 0.330 dB
+     - 0.211 dB
+     - 0.247 dB
+     - 0.276 dB
 
 Transistor IIP3
 ---------------
 
 ``make iip3-transistors`` runs the same two-tone test on the whole circuit with the extracted core at tt, outside CI (benches/iip3_transistors.sp through scripts/iip3_transistors.py). The tones start with the LO, each level is a 2.2 us transient at 5 ps steps (10 ps at most), and the two 1 us windows from 200 ns must agree within 0.1 dB. The arithmetic and the slope checks are the model bench's.
 
-The figures below are from the command that ``make iip3-transistors`` runs, ``signoff sim signoff/kenduo.toml iip3_transistors --corner tt --samples 0``, at commit 2f9a9cb, and from the model bench at tt in the table above. IF powers are the power mean of the two tones in the second window (two_tone.txt). The two windows of each transistor run agreed within 0.01 dB.
+The figures below are from the command that ``make iip3-transistors`` runs, ``signoff sim signoff/kenduo.toml iip3_transistors --corner tt --samples 0``, at commit 2f9a9cb, and from the model bench at tt in the table above. Its deck and script are unchanged at 082d5d5. IF powers are the power mean of the two tones in the second window (two_tone.txt). The two windows of each transistor run agreed within 0.01 dB.
 
 .. list-table::
    :header-rows: 1
@@ -220,10 +268,10 @@ The figures below are from the command that ``make iip3-transistors`` runs, ``si
      - -25.003 dBm
    * - fundamental at the IF, a tone
      - -16.232 dBm
-     - -15.889 dBm
+     - -15.896 dBm
    * - IM3 at the IF, a tone
      - -85.590 dBm
-     - -87.089 dBm
+     - -87.096 dBm
    * - IIP3 at the lower level, lowest tone
      - 9.573 dBm
      - 10.584 dBm
@@ -232,10 +280,10 @@ The figures below are from the command that ``make iip3-transistors`` runs, ``si
      - -15.003 dBm
    * - fundamental at the IF, a tone
      - -6.191 dBm
-     - -5.954 dBm
+     - -5.960 dBm
    * - IM3 at the IF, a tone
      - -56.392 dBm
-     - -57.089 dBm
+     - -57.096 dBm
    * - IIP3 at the upper level, lowest tone
      - 10.002 dBm
      - 10.552 dBm
@@ -247,7 +295,7 @@ The figures below are from the command that ``make iip3-transistors`` runs, ``si
      - 10.552 dBm
    * - CPU time
      - 763 s
-     - 76 s
+     - 86 s
 
 The model's intercept is 1.0 dB above the transistors' at the lower level and 0.55 dB above at the upper one. The transistors' IM3 slope of 2.92 shows a small fifth-order share, which the model's cubic leaves out.
 
@@ -287,4 +335,7 @@ Load from the frozen switches
    With the load taken from the AC run with the switches frozen (1016 ohm, pole 79.6 MHz at tt), the model's gain equation gave 10.0 dB against 8.87 dB on the transistors. The stack draws 2.43 mA with the LO running against 2.06 mA static, and the loads and the stack then present 886 ohm at 20 MHz instead of 985 ohm. A transient of the top with the LO running and a 20 MHz differential current now sets the load's level, and the AC run sets only the pole.
 
 Residual error at the typical corner
-   The model stays 0.26 dB above the transistors at tt. A copy of model_switching.sp with rf_input and a -30 dBm port tone in place of the gate difference (run outside CI at commit c534491, not kept) gave a port-to-gate ratio of 0.904 against 0.916 from the AC run, and an efficiency of 0.653 against 0.664 from the DC gate difference. The switching pairs load the gates a little more than the frozen ones, and the switched current follows a 2.42 GHz gate a little less than a DC one. The two account for the 0.26 dB. They stay in the model, because its parameters come from block simulations and never from a conversion transient.
+   The model stays 0.25 dB above the transistors at tt. A copy of model_switching.sp with rf_input and a -30 dBm port tone in place of the gate difference (run outside CI at commit c534491, not kept) gave a port-to-gate ratio of 0.904 against 0.916 from the AC run, and an efficiency of 0.653 against 0.664 from the DC gate difference. The switching pairs load the gates a little more than the frozen ones, and the switched current follows a 2.42 GHz gate a little less than a DC one. The two account for about 0.26 dB. They stay in the model, because its parameters come from block simulations and never from a conversion transient.
+
+Switch-current run read before the LO chain settled
+   The switch-current run first reversed its gate difference at 20 ns. At the crossing ff, 105 C, 1.98 V with the passives high, the 2.4 GHz drain current still fell by 0.2 % between the last two 2.5 ns windows before the reversal (113.1 uA then 112.9 uA), because the self-biased LO buffer stages settle slowest there, and the bench stopped. The current settles within about 35 ns at every corner tried, so the difference now reverses at 40 ns and the run lasts 80 ns.

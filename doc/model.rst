@@ -209,10 +209,10 @@ Both benches were also run once at the four crossings of the specification's ran
 
    * - figure
      - limit
-     - ss, -40 C, 1.98 V
-     - ff, 105 C, 1.62 V
-     - ss, -40 C, 1.62 V, passives low
-     - ff, 105 C, 1.98 V, passives high
+     - slow_cold_high_vdd
+     - fast_hot_low_vdd
+     - slow_passives_low
+     - fast_passives_high
    * - η
      -
      - 0.6475
@@ -338,4 +338,4 @@ Residual error at the typical corner
    The model stays 0.25 dB above the transistors at tt. A copy of model_switching.sp with rf_input and a -30 dBm port tone in place of the gate difference (run outside CI at commit c534491, not kept) gave a port-to-gate ratio of 0.904 against 0.916 from the AC run, and an efficiency of 0.653 against 0.664 from the DC gate difference. The switching pairs load the gates a little more than the frozen ones, and the switched current follows a 2.42 GHz gate a little less than a DC one. The two account for about 0.26 dB. They stay in the model, because its parameters come from block simulations and never from a conversion transient.
 
 Switch-current run read before the LO chain settled
-   The switch-current run first reversed its gate difference at 20 ns. At the crossing ff, 105 C, 1.98 V with the passives high, the 2.4 GHz drain current still fell by 0.2 % between the last two 2.5 ns windows before the reversal (113.1 uA then 112.9 uA), because the self-biased LO buffer stages settle slowest there, and the bench stopped. The current settles within about 35 ns at every corner tried, so the difference now reverses at 40 ns and the run lasts 80 ns.
+   The switch-current run first reversed its gate difference at 20 ns. At the crossing fast_passives_high (ff, 105 C, 1.98 V, passives high), the 2.4 GHz drain current still fell by 0.2 % between the last two 2.5 ns windows before the reversal (113.1 uA then 112.9 uA), because the self-biased LO buffer stages settle slowest there, and the bench stopped. The current settles within about 35 ns at every corner tried, so the difference now reverses at 40 ns and the run lasts 80 ns.

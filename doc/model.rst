@@ -324,7 +324,7 @@ tests/faults/rf_gate_bias_on_one_side.patch lands the RF_N gate-bias resistor on
      - 8.892 dB
      - 9.025 dB
 
-These are the agreement bench's figures in the faulted copy that ``signoff run signoff/kenduo.toml --only faults -j 1`` made at commit 6723518. That run was stopped once the faulted copy had given these figures, before its clean side, which is the whole specification, had run; the clean figures are those of the table in Figures. The model's gain rises because the load run, which simulates the top, sees the stack with its RF_N devices off and a higher load, while the pair sweep does not see the dead gate.
+These are the agreement bench's figures in the faulted copy that ``signoff run signoff/kenduo.toml --only faults -j 1`` made at commit 6723518. That run was stopped once the faulted copy had given these figures, before its clean side, which is the whole specification, had run; the clean figures are those of the table in Figures. The agreement bench of commit 476beec, run by hand on a patched copy at tt, gave 11.238 dB against 2.838 dB, an error of 8.399 dB. The model's gain rises because the load run, which simulates the top, sees the stack with its RF_N devices off and a higher load, while the pair sweep does not see the dead gate.
 
 The intercept row is not the fault's target, because no plausible slip moves it past its limit. The pairs are pseudo-differential, each device with its own 50 ohm and no shared tail source, so the difference of their currents stays nearly linear at any bias. In the pair sweep, slips in the bias block that cut the stack current to half or less (the replica RF device drawn 400 um wide instead of 40 um, or the constant-gm resistor 130 um long instead of 13 um) moved the intercept that G1, G3 and A\ :sub:`in` give by less than 3 dB (7.8 and 12.8 dBm against 10.6 dBm at tt, run outside CI on patched copies of the netlist, not kept). A pair in weak inversion, whose cubic is largest, has G1/G3 = 24 (n kT/q)\ :sup:`2`, which with n = 1.3 puts the intercept near -4 dBm at the port, still above the limit of -8 dBm.
 

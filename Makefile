@@ -56,12 +56,13 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow --corner tt --samples 0
 
-# what CI runs after .ci/run has installed the tools: unit tests, then every configuration whole
+# what CI runs after .ci/run has installed the tools: every configuration whole, with the
+# unit tests running beside them; the unit tests' log follows the configurations'
 test: rtl layout
-	python3 -m unittest discover -s tests -p 'test_*.py'
 	@echo "pending (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	status=0; \
+	python3 -m unittest discover -s tests -p 'test_*.py' > build/unit.log 2>&1 & unit=$$!; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  rm -f build/$$name.failed; \
@@ -69,6 +70,8 @@ test: rtl layout
 	  python3 scripts/bench_cpu.py build/signoff/$$name || status=1; \
 	  [ ! -e build/$$name.failed ] || status=1; \
 	done; \
+	wait $$unit || { status=1; echo "unit tests failed"; }; \
+	echo "unit tests:"; cat build/unit.log; \
 	exit $$status
 
 # test logic for the d_cosim benches

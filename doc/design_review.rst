@@ -60,7 +60,7 @@ The architecture was reviewed before design work began. Each finding below names
    * - R10
      - The CPU budget left out the model fault, the analog configuration and the other faults.
      - costs margin (CI limit)
-     - Short benches, the offset bench on a fixed short window, and each bench's time printed in the CI log.
+     - Short benches, the offset bench on a fixed short window, and each bench's time printed in the CI log. The planted circuit fault reruns the agreement bench rather than the model bench, because no plausible slip outside the drawn core moves the model's intercept past its limit (Kenduo real-number model, Planted fault).
      - CI log.
    * - C1
      - The 1.22 GHz response comes from asymmetry, mostly the duty error of the switching waveforms, yet the conv bench runs without mismatch. A mean of m in the I switching function gives a response of about m, so 25 dB needs m below 0.056 (a duty error of 2.8 %). The nominal conv runs read 44 to 104 dB.

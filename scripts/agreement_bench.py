@@ -3,6 +3,7 @@ against the conv transient of the transistors at the same corner."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import conv_post  # noqa: E402
@@ -35,10 +36,13 @@ def gain_error(model_db, transistor_db):
 
 
 def figures(corner):
-    parameters, readings = model_params.extract(corner)
-    model_params.write_parameters(corner.path("model_parameters.txt"), parameters)
-    model_db = model_bench.conversion_gain(corner, parameters)
-    transistor_db, drift = transistor_gain(corner)
+    # the transistors' transient runs beside the block simulations, as a second single-thread ngspice
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(transistor_gain, corner)
+        parameters, readings = model_params.extract(corner)
+        model_params.write_parameters(corner.path("model_parameters.txt"), parameters)
+        model_db = model_bench.conversion_gain(corner, parameters)
+        transistor_db, drift = transistors.result()
     printed = [(name, f"{value:.4g}") for name, value in readings.items()]
     printed += [("if_drift_mv", f"{drift * 1e3:.4f}"),
                 ("cg_model_db", f"{model_db:.3f}"), ("cg_transistor_db", f"{transistor_db:.3f}"),

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import conv_post  # noqa: E402
 import model_bench  # noqa: E402
 import model_params  # noqa: E402
-from measure import MeasureError, fail, read_values  # noqa: E402
+from measure import MeasureError, print_figures, read_values  # noqa: E402
 from simulate import Corner, run_deck  # noqa: E402
 
 
@@ -51,12 +51,7 @@ def figures(corner):
 
 
 def main():
-    try:
-        results = figures(Corner())
-    except MeasureError as error:
-        fail(str(error))
-    for name, text in results:
-        print(f"{name} = {text}")
+    print_figures(lambda: figures(Corner()))
 
 
 if __name__ == "__main__":

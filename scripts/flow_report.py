@@ -6,7 +6,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, fail  # noqa: E402
+from measure import MeasureError, print_figures  # noqa: E402
 
 CORNERS = ("slow", "fast")
 STAGES = os.path.join("sky130hd", "test_ctrl", "base")
@@ -77,12 +77,7 @@ def figures(folder):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        results = figures(folder)
-    except MeasureError as error:
-        fail(str(error))
-    for name, text in results:
-        print(f"{name} = {text}")
+    print_figures(lambda: figures(folder))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, fail  # noqa: E402
+from measure import MeasureError, print_figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RESULT = re.compile(r"^(\w+)\s*=\s*(.*)$")
@@ -69,12 +69,7 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
     arguments = parser.parse_args()
     os.makedirs(arguments.out, exist_ok=True)
-    try:
-        results = figures(arguments.rtl, arguments.model, arguments.out)
-    except MeasureError as error:
-        fail(str(error))
-    for name, value in results:
-        print(f"{name} = {value}")
+    print_figures(lambda: figures(arguments.rtl, arguments.model, arguments.out))
 
 
 if __name__ == "__main__":

@@ -16,15 +16,20 @@ def fail(message):
     sys.exit(1)
 
 
-def report(figures):
-    """Print each (name, text) that figures(folder) gives for the run folder, or fail with no figure."""
-    folder = os.environ.get("SIGNOFF_DIR") or "."
+def print_figures(produce):
+    """Print each (name, text) that produce() gives, or fail with no figure."""
     try:
-        results = figures(folder)
+        results = produce()
     except MeasureError as error:
         fail(str(error))
     for name, text in results:
         print(f"{name} = {text}")
+
+
+def report(figures):
+    """Print each (name, text) that figures(folder) gives for the run folder, or fail with no figure."""
+    folder = os.environ.get("SIGNOFF_DIR") or "."
+    print_figures(lambda: figures(folder))
 
 
 def read_values(path, names):

@@ -9,7 +9,7 @@ import conv_post  # noqa: E402
 import iip3  # noqa: E402
 import model_params  # noqa: E402
 import tone  # noqa: E402
-from measure import MeasureError, fail, read_table  # noqa: E402
+from measure import MeasureError, print_figures, read_table  # noqa: E402
 from simulate import Corner, run_model  # noqa: E402
 
 # input power a tone at the port
@@ -80,13 +80,7 @@ def figures(corner):
 
 
 def main():
-    try:
-        corner = Corner()
-        results = figures(corner)
-    except MeasureError as error:
-        fail(str(error))
-    for name, text in results:
-        print(f"{name} = {text}")
+    print_figures(lambda: figures(Corner()))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -5,7 +7,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from measure import MeasureError, read_table  # noqa: E402
+from measure import MeasureError, print_figures, read_table  # noqa: E402
 
 # as ngspice writes them with wr_singlescale and wr_vecnames
 TRANSIENT = """ time                v(if_p)             v(if_n)            
@@ -127,6 +129,26 @@ class BadTables(unittest.TestCase):
             read(TRANSIENT)
         with self.assertRaises(ValueError):
             read(TRANSIENT, header=self.HEADER, columns=3)
+
+
+
+class PrintedFigures(unittest.TestCase):
+    def test_figures_printed_in_order(self):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            print_figures(lambda: [("cg_db", "8.872"), ("idd_ma", "6.04")])
+        self.assertEqual(output.getvalue(), "cg_db = 8.872\nidd_ma = 6.04\n")
+
+    def test_failure_prints_no_figure(self):
+        def produce():
+            raise MeasureError("no tone found")
+        output, errors = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            with self.assertRaises(SystemExit) as stop:
+                print_figures(produce)
+        self.assertEqual(stop.exception.code, 1)
+        self.assertEqual(output.getvalue(), "")
+        self.assertIn("no tone found", errors.getvalue())
 
 
 if __name__ == "__main__":

@@ -203,6 +203,6 @@ These figures are printed in the run logs of the benches named, in the CI run (`
      - 20.2 dB
    * - R10
      - bench time, summed over every run (CI log)
-     - kenduo 3708 s in all (conv 1555 s, offset 1206 s, test 384 s, cmfb 288 s, powerup 254 s), kenduo_core 352 s; 11 min 49 s of wall time on 8 cores for the whole of .ci/run
+     - kenduo 3708 s in all (conv 1555 s, offset 1206 s, test 384 s, cmfb 288 s, powerup 254 s), kenduo_core 352 s; 11 min 49 s of wall time on 8 cores for the whole of .ci/run. With the model, agreement, logic and flow benches and four planted faults, the CI run of commit 589e320 took kenduo 6388 s (model 506 s, agreement 421 s, flow 69 s, logic 3 s, command benches by their wall time), kenduo_core 459 s and 20 min 8 s of wall time
      -
      -

@@ -192,7 +192,7 @@ The slack report reads the final database and the flow's extracted SPEF, with re
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/kenduo.toml logic flow --corner tt --samples 0`` at commit c0b6d47, with the real-number model of commit 53f4b14. The logic figures come from the RTL and the model, and the flow figures from the routed layout of test_ctrl.
+From ``signoff sim signoff/kenduo.toml logic flow --corner tt --samples 0`` at commit c0b6d47, with the real-number model of commit 53f4b14. The logic figures come from the RTL and the model, and the flow figures from the routed layout of test_ctrl. The CI run of commit 589e320 gave the same figures, with the flow bench taking 69 s of wall time.
 
 .. list-table::
    :header-rows: 1

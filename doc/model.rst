@@ -106,7 +106,7 @@ The agreement bench (scripts/agreement_bench.py, ``make agreement CORNER=tt``) r
 Figures
 -------
 
-Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commit 082d5d5. The transistor conversion gain is the whole circuit with the extracted core.
+Model figures at the three corners, from ``signoff sim signoff/kenduo.toml model --corner CORNER --samples 0`` and ``signoff sim signoff/kenduo.toml agreement --corner CORNER --samples 0`` at commit 082d5d5. The transistor conversion gain is the whole circuit with the extracted core. The CI run of commit 589e320 gave the same intercepts, gains and gain errors.
 
 .. list-table::
    :header-rows: 1

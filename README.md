@@ -3,7 +3,7 @@
 Kenduo is a subharmonic double-balanced downconversion mixer on SKY130 (sky130A, 1.8 V devices) for a 2.4 GHz direct-conversion receiver. Two cross-coupled, source-degenerated RF pairs sit above a stacked quadrature LO switch network, so the RF is multiplied by a square wave at twice the 1.2 GHz LO. The IF lands at 20 MHz, and LO that leaks into the RF port mixes to 1.2 GHz instead of DC. A production test mode forces the four static I/Q states, offsets the RF pairs by 50 mV and latches the sign of the IF into a four-bit register.
 
 ```
- LO_P/N -> lo_ppf -> I -> lo_buffer (I) --\        lo_force (I), lo_force (Q) at the buffers' first inverters
+ LO_P/N -> lo_ppf -> I -> lo_buffer (I) --\        lo_force (I), lo_force (Q) at the buffers' second stages
                    -> Q -> lo_buffer (Q) ---> mixer_core <- rf_input <- RF_P/N
                                                |  (I pair, Q pairs, RF pairs)
           bias (constant gm, start-up, replica) +
@@ -15,7 +15,7 @@ Kenduo is a subharmonic double-balanced downconversion mixer on SKY130 (sky130A,
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` in a clean clone, which calls `make test`) of commit e924376. The mixer core is drawn (layout/core.py) and simulated from its capacitance-only extraction; the other blocks are simulated from their schematics, with junction areas. So "extracted core" below means the whole circuit with the extracted mixer core. The real-number model is not built yet.
+Every figure below is from the CI run (`.ci/run` in a clean clone, which calls `make test`) of commit 589e320. The mixer core is drawn (layout/core.py) and simulated from its capacitance-only extraction; the other blocks are simulated from their schematics, with junction areas. So "extracted core" below means the whole circuit with the extracted mixer core. The model rows come from the real-number SystemVerilog model (model/kenduo.sv), whose parameters the model bench takes from block simulations at the same corner. doc/datasheet.rst gives the full electrical characteristics from the same run.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
@@ -30,10 +30,19 @@ Every figure below is from the CI run (`.ci/run` in a clean clone, which calls `
 | IF common mode 400 ns after a 100 ns supply ramp, against a settled run (project row) | within 50 mV | 0.011 mV | 0.592 mV | 0.092 mV | extracted core |
 | CMFB phase margin (double injection, whole top, switches frozen) | at least 45 deg | 92.2 deg | 94.2 deg | 90.1 deg | extracted core |
 | DSB noise figure, estimate from .noise with the LO switches frozen (stretch) | below 15 dB | 18.7 dB | 17.4 dB | 20.2 dB | extracted core |
-| model IIP3 | at least -8 dBm | not built | | | |
-| model against extracted conversion gain | within 1 dB | not built | | | |
+| IIP3, input-referred in 50 ohm, tones at 2.42 and 2.421 GHz | at least -8 dBm | 10.55 dBm | 8.24 dBm | 12.51 dBm | model |
+| model conversion gain against the transistors' | within 1 dB | 0.254 dB | 0.329 dB | 0.207 dB | model, extracted core |
+| failures of the logic bench (test_ctrl with the model, Icarus) | 0 | 0 | | | RTL and model |
+| outputs unknown after reset, inputs unknown before it (Icarus) | 0 | 0 | | | RTL |
+| setup slack, worst of the slow and fast libraries with a 5 % derate | at least 0 | 13.004 ns | | | test_ctrl routed on sky130hd |
+| hold slack, the same | at least 0 | 0.145 ns | | | test_ctrl routed on sky130hd |
+| routing violations | 0 | 0 | | | test_ctrl routed on sky130hd |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low). signoff/kenduo_core.toml signs off the drawn core alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the extraction, and conversion gain with the extracted core in the whole circuit (the same 8.872, 9.128 and 9.072 dB); that run ended SIGNOFF PASS. signoff/kenduo.toml ended SIGNOFF OPEN: the model, agreement, logic and flow rows are not built, and the noise figure misses its stretch limit. All of these stand in signoff/pending, with the IF offset at the crossings of the ranges (Crossings, in doc/), which reads up to 8.33 mV with 10 samples. In its table signoff labels every row of signoff/kenduo.toml "met on the schematic", the core's as well; the run folders' cells.spice hold the extracted core.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low). The logic rows take no process corner. The flow times test_ctrl at the kit's ss_n40C_1v60 and ff_100C_1v95 libraries, one at a time.
+
+signoff/kenduo_core.toml signs off the drawn core alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the extraction, and conversion gain with the extracted core in the whole circuit (the same figures as above). signoff/kenduo.toml holds every row of the specification. Both runs ended SIGNOFF PASS, and the four planted faults were caught: a Q-switch finger on the wrong LO line in the layout (LVS), the start-up sense device on the wrong gate line (startup_fast_ramp), an RF gate-bias resistor landing on the other side (model_agreement) and the I and Q state bits exchanged in the test logic (logic_bench). The noise figure misses its stretch limit, which gates nothing, and stands in signoff/pending with its figures. In its table signoff labels every row of signoff/kenduo.toml "met on the schematic", the core's as well; the run folders' cells.spice hold the extracted core.
+
+Outside CI, `make iip3-transistors` gave an IIP3 of 9.573 dBm on the transistors with the extracted core at tt (commit 2f9a9cb), against 10.552 dBm from the model (doc/model.rst). The IF offset with 30 samples holds at the four crossings of the ranges, at 7.30 mV worst (doc/crossings.rst).
 
 ## Commands
 
@@ -42,15 +51,21 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacit
 | `make conv` | the main job, the conv bench at the typical corner, nominal (about 2 CPU minutes) |
 | `make conv-samples` | the conv bench with the rejection row's 10 mismatch samples at the typical corner |
 | `make sim BENCH=cmfb CORNER=slow` | one bench at one corner |
+| `make model CORNER=slow` | the model bench at one corner: block simulations, model parameters and the two-tone IIP3 |
+| `make agreement CORNER=slow` | the model's conversion gain against the transistors' at one corner |
+| `make iip3-transistors` | the two-tone test on the whole circuit at tt, outside CI (about 15 CPU minutes) |
+| `make logic` | the logic bench and the reset test in Icarus |
+| `make flow` | test_ctrl through the OpenROAD flow on sky130hd, with its slack and routing violations |
 | `make layout` | draws the mixer core into build/layout/mixer_core.gds (with `PYTHON_EXE`, which needs the klayout module) |
 | `make crossings` | every bench once at the four crossings of the ranges, 10 samples where a row has any (outside CI) |
-| `make test` | the README's test command, which `.ci/run` calls after installing the tools: unit tests, then both configurations whole, each followed by its benches' CPU time |
+| `make datasheet COMMIT=... RUN=... PLOT_PYTHON=...` | the datasheet's tables and plots from a sign-off run of kenduo (plots need matplotlib) |
+| `make test` | the README's test command, which `.ci/run` calls after installing the tools: both configurations whole, each followed by its benches' time, with the unit tests running beside them |
 
-In the CI run of e924376 the benches took 352 s of single-thread ngspice time in kenduo_core and 3708 s in kenduo (conv 1555 s, offset 1206 s, test 384 s, cmfb 288 s, powerup 254 s), and the whole of `.ci/run` took 11 min 49 s of wall time on 8 cores.
+In the CI run of 589e320 the benches took 459 s in kenduo_core and 6388 s in kenduo (conv 2283 s, offset 1657 s, test 561 s, cmfb 530 s, model 506 s, agreement 421 s, powerup 330 s, flow 69 s), summed over corners and samples. A deck run is one ngspice thread, and a command bench is counted by its wall time. The whole of `.ci/run` took 20 min 8 s of wall time on 8 cores.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), together with ngspice (with its Icarus Verilog co-simulation library), Icarus Verilog, Python 3 with NumPy and the klayout module (which draws the core), and Magic, Netgen and KLayout, which signoff runs for DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), together with ngspice (with its Icarus Verilog co-simulation library), Icarus Verilog (which also runs the model and the logic bench), Python 3 with NumPy and the klayout module (which draws the core), Magic, Netgen and KLayout, which signoff runs for DRC, LVS and extraction, and OpenROAD with Yosys and the OpenROAD flow scripts (`FLOW_HOME`, /opt/orfs/flow on the design machines), which the flow bench runs. The datasheet's plots need matplotlib, which CI does not use. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list.
 
 ## Layout of the repository
 
@@ -59,9 +74,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | circuits/ | one SPICE subcircuit a block, and the analog top kenduo.spice |
 | layout/ | core.py, which draws the mixer core from kit layers, and figure.py, which draws its PNG from the GDS |
 | rtl/ | test_ctrl.sv, the test-mode sequence and register |
-| benches/ | ngspice decks run by the sign-off configuration |
-| scripts/ | measurements that the benches call after a run, and the CI time report |
+| model/ | kenduo.sv, the real-number model of the whole IP, and the testbench top of the model runs |
+| flow/ | the OpenROAD flow's design configuration, constraints and slack report for test_ctrl |
+| benches/ | ngspice decks run by the sign-off configuration, and the logic bench and reset test |
+| scripts/ | measurements that the benches call after a run, the model, agreement, logic and flow benches, the datasheet's generators and the CI time report |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossings of the ranges as corners, for `make crossings` |
+| long/ | the configuration of benches too long for CI, for `make iip3-transistors` |
 | tests/ | unit tests of the measurements, and the planted faults |
-| doc/ | design notes, the review table and the design failures met |
+| doc/ | the datasheet, design notes, the model and test logic manuals, the review table and the design failures met |

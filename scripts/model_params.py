@@ -55,15 +55,6 @@ def cubic_current(g1, g3, voltage):
     return g1 * voltage + g3 * voltage ** 3
 
 
-def phasor(time, values, frequency, start, stop, points=1 << 14):
-    """Complex amplitude of the tone at `frequency` within [start, stop), as tone.amplitude reads it."""
-    cycles = frequency * (stop - start)
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise MeasureError(f"the window holds {cycles:g} periods of {frequency:g} Hz, not a whole number")
-    grid, sampled = tone.resample(time, values, start, stop, points)
-    return complex(2 * numpy.dot(sampled, numpy.exp(-2j * math.pi * frequency * grid)) / points)
-
-
 def settled(first, second, tolerance=SETTLED):
     """True when two successive window readings agree within a relative tolerance."""
     return abs(first - second) <= tolerance * max(abs(first), abs(second))
@@ -80,8 +71,8 @@ def switching_efficiency(time, current, g1, g3, difference=SWITCH_DIFFERENCE, re
     ends = (reverse, time[-1])
     readings = []
     for end in ends:
-        late = phasor(time, current, frequency, end - window, end)
-        early = phasor(time, current, frequency, end - 2 * window, end - window)
+        late = tone.phasor(time, current, frequency, end - window, end, points=1 << 14)
+        early = tone.phasor(time, current, frequency, end - 2 * window, end - window, points=1 << 14)
         if not settled(abs(early), abs(late)):
             raise MeasureError(f"2fLO current not settled before {end:g} s: "
                                f"{abs(early):.4g} A then {abs(late):.4g} A")

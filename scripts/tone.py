@@ -15,16 +15,20 @@ def resample(time, values, start, stop, points):
     return grid, numpy.interp(grid, time, values)
 
 
-def amplitude(time, values, frequency, start, stop, points=1 << 16):
-    """Peak amplitude of the tone at `frequency` within [start, stop)."""
+def phasor(time, values, frequency, start, stop, points=1 << 16):
+    """Complex peak amplitude of the tone at `frequency` within [start, stop)."""
     cycles = frequency * (stop - start)
     if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
         raise MeasureError(f"the window holds {cycles:g} periods of {frequency:g} Hz, not a whole number")
     if points < 4 * frequency * (stop - start):
         raise MeasureError(f"{points} points are too few for {frequency:g} Hz")
     grid, sampled = resample(time, values, start, stop, points)
-    phasor = numpy.exp(-2j * math.pi * frequency * grid)
-    return float(2 * abs(numpy.dot(sampled, phasor)) / points)
+    return complex(2 * numpy.dot(sampled, numpy.exp(-2j * math.pi * frequency * grid)) / points)
+
+
+def amplitude(time, values, frequency, start, stop, points=1 << 16):
+    """Peak amplitude of the tone at `frequency` within [start, stop)."""
+    return abs(phasor(time, values, frequency, start, stop, points))
 
 
 def average(time, values, start, stop, points=1 << 16):

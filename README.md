@@ -42,7 +42,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacit
 
 signoff/kenduo_core.toml signs off the drawn core alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the extraction, and conversion gain with the extracted core in the whole circuit (the same figures as above). signoff/kenduo.toml holds every row of the specification. Both runs ended SIGNOFF PASS, and the four planted faults were caught: a Q-switch finger on the wrong LO line in the layout (LVS), the start-up sense device on the wrong gate line (startup_fast_ramp), an RF gate-bias resistor landing on the other side (model_agreement) and the I and Q state bits exchanged in the test logic (logic_bench). The noise figure misses its stretch limit, which gates nothing, and stands in signoff/pending with its figures. In its table signoff labels every row of signoff/kenduo.toml "met on the schematic", the core's as well; the run folders' cells.spice hold the extracted core.
 
-Outside CI, `make iip3-transistors` gave an IIP3 of 9.573 dBm on the transistors with the extracted core at tt (commit 2f9a9cb), against 10.552 dBm from the model (doc/model.rst). The IF offset with 30 samples holds at the four crossings of the ranges, at 7.30 mV worst (doc/crossings.rst).
+Outside CI, `make iip3-transistors` gave an IIP3 of 9.573 dBm on the transistors with the extracted core at tt (commit 2f9a9cb), against 10.552 dBm from the model (doc/model.rst). The IF offset with 30 samples holds at the four crossings of the ranges, at 7.30 mV worst (extracted core, `signoff sim crossings/kenduo_crossings.toml offset` at commit 8a2fa1e, doc/crossings.rst).
 
 ## Commands
 

@@ -61,7 +61,7 @@ Outside CI, `make iip3-transistors` gave an IIP3 of 9.573 dBm on the transistors
 | `make datasheet COMMIT=... RUN=... PLOT_PYTHON=...` | the datasheet's tables and plots from a sign-off run of kenduo (plots need matplotlib) |
 | `make test` | the README's test command, which `.ci/run` calls after installing the tools: both configurations whole, each followed by its benches' time, with the unit tests running beside them |
 
-In the CI run of 589e320 the benches took 459 s in kenduo_core and 6388 s in kenduo (conv 2283 s, offset 1657 s, test 561 s, cmfb 530 s, model 506 s, agreement 421 s, powerup 330 s, flow 69 s), summed over corners and samples. A deck run is one ngspice thread, and a command bench is counted by its wall time. The whole of `.ci/run` took 20 min 8 s of wall time on 8 cores.
+In the CI run of 589e320 the benches took 459 s in kenduo_core and 6388 s in kenduo (conv 2283 s, offset 1657 s, test 561 s, cmfb 530 s, model 506 s, agreement 421 s, powerup 330 s, flow 69 s), summed over corners and samples. A deck run is one ngspice thread, and a command bench is counted by its wall time. The whole of `.ci/run` took 20 min 8 s of wall time on 8 cores. The CI run of 7c7e558, whose only code change reads the switch current's DFT through the tone module, gave every row the same figure and took 17 min 14 s (kenduo 5465 s, kenduo_core 392 s).
 
 ## Tools
 

@@ -38,7 +38,7 @@ Results
 
 ``make crossings`` ran every bench at the four crossings on the circuits of commit b4ae9e6, with 10 fixed-seed samples where a row has any. slow_cold_high_vdd ran through the target with ``-j 4``, and the other three crossings at once, each with the target's command and ``-j 2``. At fast_hot_low_vdd the conversion gain read 5.868 dB, below the specification's 6 dB, because the loads ran in triode with 240 ohm of degeneration (design failures, loads in triode). At the same crossing, the model and agreement benches and the cmfb bench's step stopped on IF levels that had not settled. The other rows held at every crossing, with the worst rejection with mismatch at 27.3 dB (slow_passives_low) and the lowest CMFB phase margin at 50.5 deg (slow_passives_low).
 
-The load degeneration is now 180 ohm (commit e7df895), and the table below is of that circuit. The nominal rows come from ``signoff sim crossings/kenduo_crossings.toml conv`` and from the same command for cmfb, powerup, model, agreement, lo_chain, noise and startup, each with ``--samples 0`` at all four crossings. The rows with samples come from ``signoff sim crossings/kenduo_crossings.toml conv test offset --samples 10`` at the four crossings, on commit e7df895 or on later commits that change only documents and tests, outside CI. That run was stopped after the test and offset samples had ended at every crossing and the conv samples at slow_cold_high_vdd had reached 8 of 10. The conv samples that did not run stand in signoff/pending (crossings_rerun). On b4ae9e6 the worst rejection sample read 35.1, 33.5, 27.3 and 34.2 dB at the four crossings.
+The load degeneration is now 180 ohm (commit e7df895), and the table below is of that circuit. The nominal rows come from ``signoff sim crossings/kenduo_crossings.toml conv`` and from the same command for cmfb, powerup, model, agreement, lo_chain, noise and startup, each with ``--samples 0`` at all four crossings. The test and offset rows come from ``signoff sim crossings/kenduo_crossings.toml conv test offset --samples 10`` at the four crossings, on commit e7df895 or on later commits that change only documents and tests, outside CI. The conv samples of that run were stopped at slow_cold_high_vdd after 8 of 10, so the rejection and drift rows with samples come from ``signoff sim crossings/kenduo_crossings.toml conv --corner C --samples 10 -j 1`` at each crossing on commit edec3cd, which has the circuits and drawing of e7df895. On b4ae9e6 the worst rejection sample read 35.1, 33.5, 27.3 and 34.2 dB at the four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -69,16 +69,16 @@ The load degeneration is now 180 ohm (commit e7df895), and the table below is of
      - 6.74 mA
    * - 1.22 GHz rejection, worst of 10 samples (conv)
      - at least 25 dB
-     - 35.1 dB (8 of 10)
-     - not run
-     - not run
-     - not run
+     - 35.1 dB
+     - 33.5 dB
+     - 27.3 dB
+     - 34.1 dB
    * - IF drift across the conv window, worst of 10 samples
      - at most 0.1 mV
-     - 0.0118 mV (8 of 10)
-     - not run
-     - not run
-     - not run
+     - 0.0118 mV
+     - 0.0233 mV
+     - 0.0087 mV
+     - 0.0157 mV
    * - IF offset sigma, 10 samples (offset)
      - below 8 mV
      - 7.79 mV
@@ -146,7 +146,7 @@ The load degeneration is now 180 ohm (commit e7df895), and the table below is of
      - 22.81 dB
      - 26.34 dB
 
-Every row that ran holds at every crossing, except the stretch noise row, which misses at all four. The conversion gain is lowest at fast_passives_high (7.65 dB) and fast_hot_low_vdd (7.81 dB). The common-mode step overshoots most at slow_passives_low (20.0 %), where the tap resistance is highest, and the phase margin there (51.5 deg) is the lowest of the four.
+Every row holds at every crossing, except the stretch noise row, which misses at all four. The worst rejection sample, 27.3 dB at slow_passives_low, is 2.3 dB above the specification's 25 dB. The conversion gain is lowest at fast_passives_high (7.65 dB) and fast_hot_low_vdd (7.81 dB). The common-mode step overshoots most at slow_passives_low (20.0 %), where the tap resistance is highest, and the phase margin there (51.5 deg) is the lowest of the four.
 
 IF offset
 ---------

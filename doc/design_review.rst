@@ -151,7 +151,7 @@ With every row built and signed off, the landed state was reviewed again, and ea
    * - G3
      - One VSS label at a corner of a thin ring, the stack current returned at the bottom, RF taps on the top and each output's RF devices on one side gave -1.55 mV of nominal offset at tt with RC.
      - costs margin
-     - A VSS pin on the axis under the I pair, the RF taps on a tie of their own that meets VSS only at that pin, OUT_N strips outermost and OUT_P inner on both sides, resistors as mirrored halves, and tail and gate collectors fed at their midpoints (layout manual). The OUT_P track is widened so that both outputs have the same wiring resistance. The nominal RC offset is +0.530 mV at tt and +0.673 mV at fast on commit 711bfb1, above the 0.3 mV aimed at, and the run deck shows that the rest comes from where the RC netlist puts the gate nets' wiring capacitance (+0.061 and +0.056 mV with it moved to the gate collectors' midpoints, layout manual).
+     - A VSS pin on the axis under the I pair, the RF taps on a tie of their own that meets VSS only at that pin, OUT_N strips outermost and OUT_P inner on both sides, resistors as mirrored halves, and tail and gate collectors fed at their midpoints (layout manual). The OUT_P track is widened so that both outputs have the same wiring resistance. The nominal RC offset is +0.530 mV at tt and +0.689 mV at fast on commit edec3cd (+0.530 and +0.673 mV on 711bfb1, with 240 ohm of load degeneration), above the 0.3 mV aimed at, and the run decks show that the rest comes from where the RC netlist puts the gate nets' wiring capacitance (+0.060 and +0.056 mV on edec3cd with the terminal's share moved to the gate ports, layout manual).
      - ``signoff sim long/kenduo_rc.toml offset --samples 0`` at tt and fast, outside CI; tests/test_layout_centroid.py; listed in signoff/pending as rc_offset_nominal, a tool row.
    * - G4
      - Two via2 cuts carried 1.22 to 1.76 mA on each IF port against 0.48 mA a cut at 90 C, and the LO and RF ports had one cut.

@@ -435,6 +435,12 @@ The nominal IF offset (offset.vos_mv, ``--samples 0``) was run with ``signoff si
      - -0.032 mV
      - +0.530 mV
      - +0.673 mV
+   * - edec3cd
+     - drawing of 711bfb1, circuits with 180 ohm of load degeneration (e7df895)
+     - -0.018 mV
+     - -0.036 mV
+     - +0.530 mV
+     - +0.689 mV
 
 The RC offset at a5767c8 misses the 0.3 mV that the core is held to, by 0.05 mV at tt and 0.13 mV at fast, and stays open. A static operating point of the RC core alone (LO gates held at the rails, gates at 0.882 V, outputs at 1.1 V, run with ngspice outside signoff) splits each pair's current to 36 nA of 0.98 mA, so the rest comes with the switching. The run deck of a5767c8 at tt was rerun with ngspice with every wiring resistor of some nets of the core set to 1 mohm: with the gate nets shorted the offset read +0.128 mV, with the outputs shorted +0.241 mV and with the sources shorted +0.341 mV. The remaining terms are therefore the gate wiring (about 0.22 mV) and the output wiring (about 0.11 mV), although each pair's gate wiring matches to 0.1 ohm at DC. Exchanging the vertical order of the gate trees or of the output tracks, the sides of the ports, or the order of the source tracks changed the offset at tt by no more than 0.11 mV (0.33 to 0.46 mV), in variants that were run the same way and not kept.
 
@@ -464,6 +470,6 @@ With the circuits of b4ae9e6 the RC offset grew to +0.644 mV at tt. The run deck
    * - VSS wiring resistors at a thousandth
      - +0.672 mV
 
-The output term (0.11 mV) is therefore the difference between the two outputs' wiring resistance, whichever of them is changed, and commit 711bfb1 removes it by widening OUT_P's track. The gate term does not come from the trees in channel E, whose resistance moves the offset by less than 0.01 mV. The RC netlist holds each gate net's wiring capacitance (126 fF, to VSS and to every other net) as four equal parts on four of the net's nodes. For both gate nets one of these nodes is a finger's gate terminal, about 620 ohm from the port behind that finger's own poly, and it is a finger of xra_n for GRF_N but a finger of xrb_p for GRF_P, so the two nets load different pairs. In the run deck of 711bfb1, moving that part to the collector's midpoint node gives +0.061 mV at tt and +0.056 mV at fast, and moving only its coupling to the four source nets gives +0.426 mV at tt. The remaining RC offset thus comes from where the extracted netlist places the gate nets' capacitance, not from their wiring resistance, and it stays open at +0.530 mV at tt and +0.673 mV at fast against the 0.3 mV target.
+The output term (0.11 mV) is therefore the difference between the two outputs' wiring resistance, whichever of them is changed, and commit 711bfb1 removes it by widening OUT_P's track. The gate term does not come from the trees in channel E, whose resistance moves the offset by less than 0.01 mV. The RC netlist holds each gate net's wiring capacitance (126 fF, to VSS and to every other net) as four equal parts on four of the net's nodes. For both gate nets one of these nodes is a finger's gate terminal, about 620 ohm from the port behind that finger's own poly, and it is a finger of xra_n for GRF_N but a finger of xrb_p for GRF_P, so the two nets load different pairs. In the run deck of 711bfb1, moving that part to the collector's midpoint node gives +0.061 mV at tt and +0.056 mV at fast, and moving only its coupling to the four source nets gives +0.426 mV at tt. The remaining RC offset thus comes from where the extracted netlist places the gate nets' capacitance, not from their wiring resistance, and it stays open at +0.530 mV at tt and +0.673 mV at fast against the 0.3 mV target. On commit edec3cd the RC run gives +0.530 mV at tt and +0.689 mV at fast, and its run decks with the terminal's quarter of both gate nets' capacitance moved to the GRF_P and GRF_N ports (every capacitor end on that node, 16 in all) give +0.060 mV at tt and +0.056 mV at fast.
 
 ``make rc-conv`` ran the conv deck with the RC-extracted core on the circuits and layout of commit b4ae9e6, outside CI. It gave 7.641 dB at tt and 6.039 dB at fast_passives_high, with supply currents of 4.923 and 6.336 mA, where the capacitance-only core gives 5.427 mA at tt in the run of .ci/run on commit 032f3c6. On commit e7df895 (load degeneration 180 ohm, the output track of 711bfb1) it gives 7.642 and 6.098 dB, against 7.651 dB at fast_passives_high with the capacitance-only core. In the run deck at fast_passives_high, the RF gate nets' wiring resistors at a thousandth gave 6.627 dB, and every other net's wiring resistors at a thousandth gave 6.862 dB and 6.685 mA. The gate wiring thus costs 0.59 dB and the stack's wiring 0.82 dB at that crossing, and the 7 dB aimed at there stays open.

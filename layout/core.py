@@ -207,9 +207,16 @@ class Strip:
     def pad(self, side, x, left, right):
         d = self.drawing
         d.box("poly", left, self.edge(side, PAD[0]), right, self.edge(side, PAD[1]))
-        for layer in ("licon", "mcon"):
-            d.box(layer, x - 0.085, self.edge(side, PAD_CUT[0]), x + 0.085, self.edge(side, PAD_CUT[1]))
-        d.box("li", x - 0.085, self.edge(side, PAD_LI[0]), x + 0.085, self.edge(side, PAD_LI[1]))
+
+        # as many licon cuts as the pad holds, since Magic charges 152 ohm a cut
+        count = max(1, int((right - left - 0.33) / 0.34 + 1e-6) + 1)
+        first = x - (count - 1) * 0.17
+        for index in range(count):
+            centre = first + index * 0.34
+            d.box("licon", centre - 0.085, self.edge(side, PAD_CUT[0]), centre + 0.085, self.edge(side, PAD_CUT[1]))
+        d.box("mcon", x - 0.085, self.edge(side, PAD_CUT[0]), x + 0.085, self.edge(side, PAD_CUT[1]))
+        d.box("li", first - 0.085, self.edge(side, PAD_LI[0]), first + (count - 1) * 0.34 + 0.085,
+              self.edge(side, PAD_LI[1]))
 
     def dummy_pad(self, side, x):
         d = self.drawing

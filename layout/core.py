@@ -445,9 +445,9 @@ def main(path):
     i_y = 6.7
     b1, b2, b3 = (15.8, 17.2), (17.7, 19.1), (19.7, 20.3)
     q_y = 21.5
-    c0, c1, c2, c3 = (29.9, 30.5), (31.0, 31.6), (32.2, 33.6), (34.1, 35.5)
-    c4, c5 = (36.0, 37.4), (37.9, 39.3)
-    r_y = 40.3
+    c0, c1, c2, c3 = (29.9, 30.5), (31.0, 31.6), (32.2, 35.0), (35.5, 38.3)
+    c4, c5 = (38.8, 40.8), (41.3, 43.3)
+    r_y = 44.3
     res_half = RES_WIDTH / 2
     d_shields = [(r_y + res_half + 0.4, r_y + res_half + 1.2)]
     d_tracks = [(d_shields[0][1] + 0.5 + 1.6 * i, d_shields[0][1] + 1.6 * i + 1.6) for i in range(4)]
@@ -659,14 +659,19 @@ def main(path):
             ends.setdefault(name, []).append((hx0, hx1))
     # both feeders run as far as the farther midpoint, so the tails carry the same track
     feeders = {"tail_a": (c2, c4), "tail_b": (c3, c5)}
-    reach = max(-(min(ends[name])[0] + max(ends[name])[1]) / 2 for name in feeders) + 0.7
+    reach = max(-(min(ends[name])[0] + max(ends[name])[1]) / 2 for name in feeders) + 1.2
+    # beyond the q strips the tail tracks carry met1 as well, stitched to their met2
+    clear = q_rows[1].x1 - 0.5
     for name, (feeder, collector) in feeders.items():
         (outer, _), (_, inner) = sorted(ends[name])
         middle = (outer + inner) / 2
         channel.track(name, -reach, reach, *feeder)
         for side in (-1, 1):
             channel.track(name, -side * outer, -side * inner, *collector)
-            channel.riser(name, -side * middle - 0.7, -side * middle + 0.7, feeder[0], collector[1])
+            channel.riser(name, -side * middle - 1.2, -side * middle + 1.2, feeder[0], collector[1])
+            for x0, x1, (y0, y1) in ((clear, reach, feeder), (-inner, -outer, collector)):
+                d.box("met1", side * x0, y0, side * x1, y1)
+                d.via1(min(side * x0, side * x1), y0, max(side * x0, side * x1), y1)
     for row in q_rows:
         for net, x, side, y in row.straps:
             if side == "up":
@@ -694,7 +699,7 @@ def main(path):
     x_track = {("x_p", -1): b1, ("x_n", -1): b2, ("x_p", 1): b2, ("x_n", 1): b1}
     tail_track = {"tail_a": c2, "tail_b": c3}
     half = i_row.metal / 2
-    middle = q_y + SWITCH["width"] / 2
+    q_middle = q_y + SWITCH["width"] / 2
     for row in [i_row] + q_rows:
         for net, x, side, y in row.straps:
             d.box("met2", x - half, row.y0, x + half, row.y1)
@@ -711,20 +716,20 @@ def main(path):
         for net, x, side, y in row.straps:
             if net.startswith("x"):
                 track = x_track[(net, 1 if x > 0 else -1)]
-                d.via2(x - half, row.y0, x + half, middle - 0.2)
-                d.box("met3", x - 0.4, track[0], x + 0.4, middle - 0.2)
+                d.via2(x - half, row.y0, x + half, q_middle - 0.2)
+                d.box("met3", x - 0.4, track[0], x + 0.4, q_middle - 0.2)
                 d.via2(x - 0.4, track[0], x + 0.4, track[1])
         for net, xs in pairs.items():
             track = tail_track[net]
             for x in xs:
-                d.via2(x - half, middle + 0.2, x + half, row.y1)
+                d.via2(x - half, q_middle + 0.2, x + half, row.y1)
             # two columns of one tail side by side share a plate
             if max(xs) - min(xs) < 1.2:
                 spans = [(min(xs) - 0.35, max(xs) + 0.35)]
             else:
                 spans = [(x - 0.4, x + 0.4) for x in xs]
             for x0, x1 in spans:
-                d.box("met3", x0, middle + 0.2, x1, track[1])
+                d.box("met3", x0, q_middle + 0.2, x1, track[1])
                 d.via2(x0, track[0], x1, track[1])
 
     # channel D: the four source tracks across the axis, met3 from the resistors'

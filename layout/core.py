@@ -445,9 +445,9 @@ def main(path):
     i_y = 6.7
     b1, b2, b3 = (15.8, 17.2), (17.7, 19.1), (19.7, 20.3)
     q_y = 21.5
-    c0, c1, c2, c3 = (29.9, 30.5), (31.0, 31.6), (32.2, 35.0), (35.5, 38.3)
-    c4, c5 = (38.8, 40.8), (41.3, 43.3)
-    r_y = 44.3
+    c0, c1, c2, c3 = (29.9, 30.5), (31.0, 31.6), (32.2, 33.6), (34.1, 35.5)
+    c4, c5 = (36.0, 37.4), (37.9, 39.3)
+    r_y = 40.3
     res_half = RES_WIDTH / 2
     d_shields = [(r_y + res_half + 0.4, r_y + res_half + 1.2)]
     d_tracks = [(d_shields[0][1] + 0.5 + 1.6 * i, d_shields[0][1] + 1.6 * i + 1.6) for i in range(4)]
@@ -631,8 +631,7 @@ def main(path):
     channel = Channel(d)
     span = q_rows[1].column(len(q_regions) - 1) + 0.35
     twist(channel, b1, b2, "x_p", "x_n", -span, span)
-    # the LOQ ports stand clear of the outer x shunts of the q strips
-    loq_port = q_rows[1].x1 + 0.9
+    loq_port = q_rows[1].x1 + 0.2
     channel.track("LOQ_P", -loq_port - 0.7, -0.6, *b3)
     channel.track("LOQ_N", 0.6, loq_port + 0.7, *b3)
     for net, x, side, y in i_row.straps:
@@ -660,8 +659,6 @@ def main(path):
     # both feeders run as far as the farther midpoint, so the tails carry the same track
     feeders = {"tail_a": (c2, c4), "tail_b": (c3, c5)}
     reach = max(-(min(ends[name])[0] + max(ends[name])[1]) / 2 for name in feeders) + 1.2
-    # beyond the q strips the tail tracks carry met1 as well, stitched to their met2
-    clear = q_rows[1].x1 - 0.5
     for name, (feeder, collector) in feeders.items():
         (outer, _), (_, inner) = sorted(ends[name])
         middle = (outer + inner) / 2
@@ -669,9 +666,6 @@ def main(path):
         for side in (-1, 1):
             channel.track(name, -side * outer, -side * inner, *collector)
             channel.riser(name, -side * middle - 1.2, -side * middle + 1.2, feeder[0], collector[1])
-            for x0, x1, (y0, y1) in ((clear, reach, feeder), (-inner, -outer, collector)):
-                d.box("met1", side * x0, y0, side * x1, y1)
-                d.via1(min(side * x0, side * x1), y0, max(side * x0, side * x1), y1)
     for row in q_rows:
         for net, x, side, y in row.straps:
             if side == "up":
@@ -692,45 +686,6 @@ def main(path):
     d.box("met3", -1.9, c1[0], 1.2, c1[1])
     d.via2(0.6, c0[0] - 1.1, 1.2, c0[0] - 0.5)
     d.via2(-1.9, c1[0], -1.3, c1[1])
-
-    # met2 over every switch column on via1 along its length, and met3 shunts from the columns
-    # to their tracks: the x columns of the q strips from their lower half and the tail columns
-    # from their upper half, so the two kinds of shunt stay apart over the strips
-    x_track = {("x_p", -1): b1, ("x_n", -1): b2, ("x_p", 1): b2, ("x_n", 1): b1}
-    tail_track = {"tail_a": c2, "tail_b": c3}
-    half = i_row.metal / 2
-    q_middle = q_y + SWITCH["width"] / 2
-    for row in [i_row] + q_rows:
-        for net, x, side, y in row.straps:
-            d.box("met2", x - half, row.y0, x + half, row.y1)
-            d.via1(x - half, row.y0, x + half, row.y1)
-    for net, x, side, y in i_row.straps:
-        # the columns whose track is the lower one rise into it on met2
-        if net.startswith("x") and x_track[(net, 1 if x > 0 else -1)] == b1:
-            d.box("met2", x - half, i_row.y1, x + half, b1[1])
-    for row in q_rows:
-        pairs = {}
-        for net, x, side, y in row.straps:
-            if net.startswith("tail"):
-                pairs.setdefault(net, []).append(x)
-        for net, x, side, y in row.straps:
-            if net.startswith("x"):
-                track = x_track[(net, 1 if x > 0 else -1)]
-                d.via2(x - half, row.y0, x + half, q_middle - 0.2)
-                d.box("met3", x - 0.4, track[0], x + 0.4, q_middle - 0.2)
-                d.via2(x - 0.4, track[0], x + 0.4, track[1])
-        for net, xs in pairs.items():
-            track = tail_track[net]
-            for x in xs:
-                d.via2(x - half, q_middle + 0.2, x + half, row.y1)
-            # two columns of one tail side by side share a plate
-            if max(xs) - min(xs) < 1.2:
-                spans = [(min(xs) - 0.35, max(xs) + 0.35)]
-            else:
-                spans = [(x - 0.4, x + 0.4) for x in xs]
-            for x0, x1 in spans:
-                d.box("met3", x0, q_middle + 0.2, x1, track[1])
-                d.via2(x0, track[0], x1, track[1])
 
     # channel D: the four source tracks across the axis, met3 from the resistors'
     # source heads and from the rf strips' source bands

@@ -112,3 +112,8 @@ Loads in triode at the hot, low-supply crossing
 -----------------------------------------------
 
 With 240 ohm of load degeneration, ``make crossings`` on the circuits of commit b4ae9e6 gave a conversion gain of 5.868 dB at fast_hot_low_vdd (ff, 105 C, 1.62 V), below the specification's 6 dB, where the earlier circuit with 120 ohm gave 8.09 dB. The stack carries the most current there, so each degeneration resistor dropped about 0.4 V, and with the IF common mode at 0.6 VDD the loads were left about 0.25 V across their channels, less than their overdrive, so they ran in triode and their output resistance fell. The same bench's model and CMFB runs at that crossing also stopped on IF levels that had not settled. The degeneration is now 180 ohm. ``signoff sim crossings/kenduo_crossings.toml conv --corner fast_hot_low_vdd --samples 0`` gave 7.807 dB with 180 ohm and 7.294 dB with 200 ohm, on copies of commit 6d06fb2 with the resistor changed (extracted core, outside CI), and the crossings' other figures below are of 180 ohm (commit e7df895).
+
+Wiring shunts whose capacitance cost more gain than their resistance gave
+-------------------------------------------------------------------------
+
+The redraw of commit 5a5c2c4 lowered the RC-extracted tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm with met2 and met3 shunts on the switch columns and taller tail tracks, but it added about 27 fF to each x net and 35 fF to each tail. With the capacitance-only core the conv bench at fast_passives_high then gave 7.387 dB against 7.651 dB, a loss of 0.26 dB against about 0.1 dB that the resistance was worth. The shunts and the taller tracks were removed in commit 6d631c1, which keeps only the changes that add no capacitance to the stack (mixer core layout manual, Series resistance). Wider switch columns with two columns of licon cuts did not help either, because Magic places each column's node at its centre and charges the wider diffusion out to the gate, so a single switch strip read 11.5 ohm a column at 0.65 um against 10.3 ohm at 0.4 um.

@@ -662,14 +662,26 @@ def main(path):
     for name, (feeder, collector) in feeders.items():
         (outer, _), (_, inner) = sorted(ends[name])
         middle = (outer + inner) / 2
-        channel.track(name, -reach, reach, *feeder)
+        # the feeders are met3, and tail_a's risers pass under tail_b's feeder on met2
+        d.box("met3", -reach, feeder[0], reach, feeder[1])
         for side in (-1, 1):
             channel.track(name, -side * outer, -side * inner, *collector)
-            channel.riser(name, -side * middle - 1.2, -side * middle + 1.2, feeder[0], collector[1])
+            x0, x1 = -side * middle - 1.2, -side * middle + 1.2
+            if name == "tail_a":
+                d.box("met2", x0, feeder[0], x1, collector[1])
+                d.via2(x0, feeder[0], x1, feeder[1])
+            else:
+                channel.riser(name, x0, x1, feeder[0], collector[1])
     for row in q_rows:
         for net, x, side, y in row.straps:
             if side == "up":
-                channel.strap(net, x, y, c3[1], width=row.metal)
+                # each strap widens where it lands on its own feeder, for more cuts
+                feeder = feeders[net][0]
+                d.box("met1", x - row.metal / 2, y, x + row.metal / 2, feeder[1])
+                for layer in ("met1", "met2"):
+                    d.box(layer, x - 0.45, feeder[0], x + 0.45, feeder[1])
+                d.via1(x - 0.45, feeder[0], x + 0.45, feeder[1])
+                d.via2(x - 0.45, feeder[0], x + 0.45, feeder[1])
         for net, x, side, y in row.pad_straps:
             if side == "up":
                 channel.strap(net, x, y, c1[1])

@@ -6,12 +6,12 @@ The mixer core is drawn by layout/core.py with klayout.db, from the kit's layers
 .. figure:: figures/mixer_core.png
    :width: 60%
 
-   The mixer core as drawn at commit 6d631c1, from its GDS by layout/figure.py (diffusion green, taps brown, poly red, resistor bodies orange, li violet, met1 blue, met2 pink, met3 cyan).
+   The mixer core as drawn at commit d3b35bb, from its GDS by layout/figure.py (diffusion green, taps brown, poly red, resistor bodies orange, li violet, met1 blue, met2 pink, met3 cyan).
 
 Floorplan
 ---------
 
-The devices are placed in four rows, one above the other, with a routing channel between each pair of rows. Tracks in the channels are met2. The switch rows reach their tracks on met1 straps, and the RF strips and the resistor heads reach theirs on met3. A ring of substrate taps on met1 surrounds the cell.
+The devices are placed in four rows, one above the other, with a routing channel between each pair of rows. Tracks in the channels are met2, except the two tail feeders in channel C, which are met3. The switch rows reach their tracks on met1 straps, and the RF strips and the resistor heads reach theirs on met3. A ring of substrate taps on met1 surrounds the cell.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ The resistor halves are mirrored the same way, OUT_N resistors outer and OUT_P r
 
     [tail_b|sb_n] [sa_p|tail_a] [tail_b|sb_p] [sa_n|tail_a] shield [tail_a|sa_n] [sb_p|tail_b] [tail_a|sa_p] [sb_n|tail_b]
 
-Each RF strip stands centred over the facing source heads of its own two resistors, so the four strips reach their resistors by the same route and the two sources of each pair see the same wiring resistance. The tail side needs the same care, because the outer resistor of a pair lies farther from the Q switches at the axis than the inner one. On each side of the axis, the two tail heads of each tail (tail_a's from -25.0 to -2.0 um, tail_b's from -42.5 to -19.5 um) join on a collector track that is fed from the Q switches at its midpoint alone, through a met3 riser 2.4 um wide, so both resistors of a pair reach the switches through the same wiring. The feeders of both tails run out to the farther midpoint, so the tails carry the same length of track.
+Each RF strip stands centred over the facing source heads of its own two resistors, so the four strips reach their resistors by the same route and the two sources of each pair see the same wiring resistance. The tail side needs the same care, because the outer resistor of a pair lies farther from the Q switches at the axis than the inner one. On each side of the axis, the two tail heads of each tail (tail_a's from -25.0 to -2.0 um, tail_b's from -42.5 to -19.5 um) join on a collector track that is fed from the Q switches at its midpoint alone, through a riser 2.4 um wide, so both resistors of a pair reach the switches through the same wiring. The feeders of both tails run out to the farther midpoint, so the tails carry the same length of track. tail_b's risers are met3, and tail_a's pass under tail_b's feeder on met2. Each tail strap of the Q strips widens to 0.9 um where it lands on its own feeder, on 8 via1 and 6 via2 cuts.
 
 The gate nets are built the same way. Every RF strip has its pair A riser 0.45 um from its centre toward the outer end and its pair B riser 0.45 um toward the axis, so the strips' own gate wiring is the same for all four devices. On each side, GRF_P meets its riser in the OUT_N strip (xra_p) and in the OUT_P strip (xrb_p) on a collector fed at its midpoint, and GRF_N meets xra_n and xrb_n likewise. Both midpoints lie at 22.25 um from the axis, so GRF_N's feeder runs below its collectors and GRF_P's above. GRF_P's collectors are 1.8 um longer than GRF_N's and wider in proportion (0.98 um against 0.9 um), so that both devices of a pair see the same gate wiring (within 0.1 ohm in the RC extraction). The outputs are matched by resistance as well. OUT_P's risers climb past the gate rows to its track at the top of channel E, so that track is 2.25 um wide against OUT_N's 1.6 um, which gives both outputs 2.51 ohm from their drains to the port (see Series resistance). The two source heads of each pair of resistors face each other, and every tail head faces the other tail's head, the ring or the axis shield, which is as wide as the ring and as far from the inner heads as the ring is from the outer ones.
 
@@ -322,7 +322,7 @@ The largest single terms are the couplings between the RF drains and sources ins
 Series resistance
 -----------------
 
-An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts ``parasitics = "rc"`` on mixer_core) gives 4050 resistors at commit 6d631c1. ``python3 layout/core.py --series build/extracted/mixer_core.spice`` reads from it the resistance of each net in the stack between the terminals at its two ends, with the current shared equally among the fingers or heads that feed it. The table gives the drawing before the redraw for resistance (711bfb1), the redraw with metal shunts, which was not kept (5a5c2c4), and the present drawing (6d631c1).
+An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts ``parasitics = "rc"`` on mixer_core) gives 4052 resistors at commit d3b35bb. ``python3 layout/core.py --series build/extracted/mixer_core.spice`` reads from it the resistance of each net in the stack between the terminals at its two ends, with the current shared equally among the fingers or heads that feed it. The table gives the drawing before the redraw for resistance (711bfb1), the redraw with metal shunts, which was not kept (5a5c2c4), and the present drawing (d3b35bb).
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts
    * - path
      - 711bfb1 (ohm)
      - 5a5c2c4 (ohm)
-     - 6d631c1 (ohm)
+     - d3b35bb (ohm)
    * - RF sources to their resistor heads, sa_p and sa_n
      - 1.643, 1.643
      - 1.643, 1.643
@@ -342,11 +342,11 @@ An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts
    * - resistor heads to the Q drains, tail_a
      - 4.610
      - 3.553
-     - 4.394
+     - 4.107
    * - the same, tail_b
      - 5.550
      - 3.979
-     - 5.334
+     - 4.489
    * - I pair sources to the VSS pin (ground return)
      - 1.684
      - 1.662
@@ -368,11 +368,11 @@ An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts
      - 36.110, 35.255
      - 36.110, 35.255
 
-Each 50 ohm degeneration resistor so has about 1.6 ohm on its source side and 4.4 or 5.3 ohm on its tail side, where each pair's figure is shared by its two resistors. The tail sides differ between the pairs, which changes the balance of the two halves of the 2fLO period but not the current split within a pair. Of the ground return, 0.26 ohm is the pin's via stack. At commit a5767c8, with both output tracks 1.6 um wide, the outputs read 3.239 ohm (OUT_P) and 2.493 ohm (OUT_N). In the RC extraction every device's body sits at the potential of the pin's met1, 0.26 ohm times the stack current above the label, on every side of the axis alike, because no return current flows in the tap tie.
+Each 50 ohm degeneration resistor so has about 1.6 ohm on its source side and 4.1 or 4.5 ohm on its tail side, where each pair's figure is shared by its two resistors. The tail sides differ between the pairs, which changes the balance of the two halves of the 2fLO period but not the current split within a pair. Of the ground return, 0.26 ohm is the pin's via stack. At commit a5767c8, with both output tracks 1.6 um wide, the outputs read 3.239 ohm (OUT_P) and 2.493 ohm (OUT_N). In the RC extraction every device's body sits at the potential of the pin's met1, 0.26 ohm times the stack current above the label, on every side of the axis alike, because no return current flows in the tap tie.
 
-Most of the stack's resistance lies in the contacts to diffusion, which no wiring can reach. Magic charges 185 ohm a licon cut on diffusion, so a switch column with its 23 cuts along 8 um carries about 8 ohm of contact, and about 10 ohm with the diffusion out to the gate, as a single switch strip extracted alone with the same commands shows. In the core each tail and x column reads about 13.6 ohm from its track to its fingers, and each end of x_p, x_n and the tails meets about four columns. Each RF finger's gate terminal sits behind about 1350 ohm of lumped poly from each of its pads, which gives about 34 ohm a device however the pads are contacted. The LO gate nets are held the same way by their one-end contacted 8 um fingers (204 ohm from LOQ_P to its eight fingers, against 210 ohm with one licon cut a pad).
+Most of the stack's resistance lies in the contacts to diffusion, which no wiring can reach. Magic charges 185 ohm a licon cut on diffusion, so a switch column with its 23 cuts along 8 um carries about 8 ohm of contact, and about 10 ohm with the diffusion out to the gate, as a single switch strip extracted alone with the same commands shows. In the core each x column reads about 13.6 ohm from its track to its fingers, and each end of x_p, x_n and the tails meets about four columns. Each RF finger's gate terminal sits behind about 1350 ohm of lumped poly from each of its pads, which gives about 34 ohm a device however the pads are contacted. The LO gate nets are held the same way by their one-end contacted 8 um fingers (204 ohm from LOQ_P to its eight fingers, against 210 ohm with one licon cut a pad).
 
-The redraw of 5a5c2c4 laid met2 on via1 over every switch column, joined the Q strips' x and tail columns to their tracks by met3 shunts, made the tail feeders 2.8 um and the collectors 2.0 um tall with met1 beside them, and grew the cell by 4 um. It lowered the tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm, but the capacitance-only extraction then gave x_p and x_n 67.8 fF in total against 40.6 fF, and tail_a and tail_b 99.7 fF against 64.2 and 65.0 fF, mostly as coupling between the two x nets, between the two tails and to VSS. With the capacitance-only core, ``signoff sim crossings/kenduo_crossings.toml conv --corner fast_passives_high --samples 0`` gave 7.387 dB on 5a5c2c4 against 7.651 dB on 711bfb1. In the RC deck at fast_passives_high of commit e7df895, the wiring resistors of tail_a, tail_b, x_p and x_n at a thousandth (about 22 ohm in this table) gave 6.711 dB against 6.098 dB, about 0.03 dB an ohm, so the 4 ohm gained were worth about 0.1 dB, and the shunts were removed. Met3 laid over the working length of the tail feeders and collectors alone, tried on the present drawing and not kept, lowered the tails by 0.35 and 0.47 ohm for 10 fF on each. The present drawing keeps the changes that add no capacitance to the stack: three licon cuts on every RF gate pad, two on the switch pads that join two fingers, and 2.4 um tail risers at the collectors' midpoints.
+The redraw of 5a5c2c4 laid met2 on via1 over every switch column, joined the Q strips' x and tail columns to their tracks by met3 shunts, made the tail feeders 2.8 um and the collectors 2.0 um tall with met1 beside them, and grew the cell by 4 um. It lowered the tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm, but the capacitance-only extraction then gave x_p and x_n 67.8 fF in total against 40.6 fF, and tail_a and tail_b 99.7 fF against 64.2 and 65.0 fF, mostly as coupling between the two x nets, between the two tails and to VSS. With the capacitance-only core, ``signoff sim crossings/kenduo_crossings.toml conv --corner fast_passives_high --samples 0`` gave 7.387 dB on 5a5c2c4 against 7.651 dB on 711bfb1. In the RC deck at fast_passives_high of commit e7df895, the wiring resistors of tail_a, tail_b, x_p and x_n at a thousandth (about 22 ohm in this table) gave 6.711 dB against 6.098 dB, about 0.03 dB an ohm, so the 4 ohm gained were worth about 0.1 dB, and the shunts were removed. Met3 laid over the met2 feeders and collectors, tried on the drawing of 6d631c1 and not kept, lowered the tails by 0.35 and 0.47 ohm for 10 fF on each. The present drawing keeps the changes that add almost no capacitance to the stack: three licon cuts on every RF gate pad, two on the switch pads that join two fingers, tail feeders on met3 in place of met2 with wider landings of the tail straps, and 2.4 um tail risers at the collectors' midpoints. They lower the tails by 0.50 and 1.06 ohm and the gate wiring by 5.4 ohm a device, while the capacitance-only extraction gives tail_a and tail_b 64.8 and 65.8 fF against 64.2 and 65.0 fF at 711bfb1.
 
 Verification
 ------------

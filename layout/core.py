@@ -207,9 +207,16 @@ class Strip:
     def pad(self, side, x, left, right):
         d = self.drawing
         d.box("poly", left, self.edge(side, PAD[0]), right, self.edge(side, PAD[1]))
-        for layer in ("licon", "mcon"):
-            d.box(layer, x - 0.085, self.edge(side, PAD_CUT[0]), x + 0.085, self.edge(side, PAD_CUT[1]))
-        d.box("li", x - 0.085, self.edge(side, PAD_LI[0]), x + 0.085, self.edge(side, PAD_LI[1]))
+
+        # as many licon cuts as the pad holds, since Magic charges 152 ohm a cut
+        count = max(1, int((right - left - 0.33) / 0.34 + 1e-6) + 1)
+        first = x - (count - 1) * 0.17
+        for index in range(count):
+            centre = first + index * 0.34
+            d.box("licon", centre - 0.085, self.edge(side, PAD_CUT[0]), centre + 0.085, self.edge(side, PAD_CUT[1]))
+        d.box("mcon", x - 0.085, self.edge(side, PAD_CUT[0]), x + 0.085, self.edge(side, PAD_CUT[1]))
+        d.box("li", first - 0.085, self.edge(side, PAD_LI[0]), first + (count - 1) * 0.34 + 0.085,
+              self.edge(side, PAD_LI[1]))
 
     def dummy_pad(self, side, x):
         d = self.drawing
@@ -651,18 +658,30 @@ def main(path):
             ends.setdefault(name, []).append((hx0, hx1))
     # both feeders run as far as the farther midpoint, so the tails carry the same track
     feeders = {"tail_a": (c2, c4), "tail_b": (c3, c5)}
-    reach = max(-(min(ends[name])[0] + max(ends[name])[1]) / 2 for name in feeders) + 0.7
+    reach = max(-(min(ends[name])[0] + max(ends[name])[1]) / 2 for name in feeders) + 1.2
     for name, (feeder, collector) in feeders.items():
         (outer, _), (_, inner) = sorted(ends[name])
         middle = (outer + inner) / 2
-        channel.track(name, -reach, reach, *feeder)
+        # the feeders are met3, and tail_a's risers pass under tail_b's feeder on met2
+        d.box("met3", -reach, feeder[0], reach, feeder[1])
         for side in (-1, 1):
             channel.track(name, -side * outer, -side * inner, *collector)
-            channel.riser(name, -side * middle - 0.7, -side * middle + 0.7, feeder[0], collector[1])
+            x0, x1 = -side * middle - 1.2, -side * middle + 1.2
+            if name == "tail_a":
+                d.box("met2", x0, feeder[0], x1, collector[1])
+                d.via2(x0, feeder[0], x1, feeder[1])
+            else:
+                channel.riser(name, x0, x1, feeder[0], collector[1])
     for row in q_rows:
         for net, x, side, y in row.straps:
             if side == "up":
-                channel.strap(net, x, y, c3[1], width=row.metal)
+                # each strap widens where it lands on its own feeder, for more cuts
+                feeder = feeders[net][0]
+                d.box("met1", x - row.metal / 2, y, x + row.metal / 2, feeder[1])
+                for layer in ("met1", "met2"):
+                    d.box(layer, x - 0.45, feeder[0], x + 0.45, feeder[1])
+                d.via1(x - 0.45, feeder[0], x + 0.45, feeder[1])
+                d.via2(x - 0.45, feeder[0], x + 0.45, feeder[1])
         for net, x, side, y in row.pad_straps:
             if side == "up":
                 channel.strap(net, x, y, c1[1])

@@ -384,7 +384,7 @@ The planted fault tests/faults/core_q_gate_on_wrong_lo.patch gives one finger of
 Results
 -------
 
-``signoff run signoff/kenduo_core.toml`` at commit 9a911b2 (the drawing of 711bfb1, outside CI) ended SIGNOFF PASS. DRC passed in the kit's KLayout deck and in Magic's full rules, LVS matched, the capacitance-only extraction gave 781.1 fF of wiring, and the planted fault failed LVS as it must. The conv bench ran on the whole circuit with the extracted core and every other block's schematic, nominal.
+``signoff run signoff/kenduo_core.toml -j 1`` at commit 4bc4ac1 (the drawing of d3b35bb, outside CI) ended SIGNOFF PASS. DRC passed in the kit's KLayout deck and in Magic's full rules, LVS matched, the capacitance-only extraction gave 788.0 fF of wiring, and the planted fault failed LVS as it must. The conv bench ran on the whole circuit with the extracted core and every other block's schematic, nominal. The run of commit 9a911b2 (the drawing of 711bfb1, with the circuits before the load repair of e7df895) is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -394,23 +394,38 @@ Results
      - slow
      - fast
      - limit
-   * - conversion gain (conv.cg_db)
+   * - conversion gain (conv.cg_db), 4bc4ac1
+     - 9.174 dB
+     - 8.667 dB
+     - 9.093 dB
+     - at least 6 dB
+   * - the same, 9a911b2
      - 9.030 dB
      - 8.713 dB
      - 8.284 dB
      - at least 6 dB
-   * - 1.22 GHz rejection, nominal (conv.lo1_rejection_db)
+   * - 1.22 GHz rejection, nominal (conv.lo1_rejection_db), 4bc4ac1
+     - 63.0 dB
+     - 61.3 dB
+     - 53.4 dB
+     -
+   * - the same, 9a911b2
      - 77.0 dB
      - 79.2 dB
      - 52.5 dB
      -
-   * - supply current, LO running (conv.idd_ma)
+   * - supply current, LO running (conv.idd_ma), 4bc4ac1
+     - 5.429 mA
+     - 3.469 mA
+     - 8.069 mA
+     -
+   * - the same, 9a911b2
      - 5.430 mA
      - 3.469 mA
      - 8.061 mA
      -
 
-The gain meets the locked 6 dB row and the 8 dB that the project aims at, at every corner. At a5767c8, with the circuits of that commit, the same run gave 6.867, 7.252 and 6.617 dB, and the rise comes with the circuit changes since then, among them the RF coupling (10 pF at a748836, 20 pF at b4ae9e6). The layout adds no gain loss of its own that was measured here.
+The gain meets the locked 6 dB row and the 8 dB that the project aims at, at every corner. At a5767c8, with the circuits of that commit, the same run gave 6.867, 7.252 and 6.617 dB, and the rise comes with the circuit changes since then, among them the RF coupling (10 pF at a748836, 20 pF at b4ae9e6). At fast_passives_high the capacitance-only core gives 7.645 dB with the drawing of d3b35bb and 7.651 dB with that of 711bfb1 (``signoff sim crossings/kenduo_crossings.toml conv --corner fast_passives_high --samples 0``, circuits of e7df895).
 
 The nominal IF offset (offset.vos_mv, ``--samples 0``) was run with ``signoff sim`` at each layout commit below, with the capacitance-only core (``signoff sim signoff/kenduo.toml offset --corner C --samples 0``) and with the RC core (``signoff sim long/kenduo_rc.toml offset --corner C --samples 0``).
 
@@ -459,6 +474,12 @@ The nominal IF offset (offset.vos_mv, ``--samples 0``) was run with ``signoff si
      - -0.032 mV
      - +0.530 mV
      - +0.673 mV
+   * - d3b35bb
+     - gate pads with more cuts, tail feeders on met3
+     - not run
+     - not run
+     - +0.539 mV
+     - not run
 
 The RC offset at a5767c8 misses the 0.3 mV that the core is held to, by 0.05 mV at tt and 0.13 mV at fast, and stays open. A static operating point of the RC core alone (LO gates held at the rails, gates at 0.882 V, outputs at 1.1 V, run with ngspice outside signoff) splits each pair's current to 36 nA of 0.98 mA, so the rest comes with the switching. The run deck of a5767c8 at tt was rerun with ngspice with every wiring resistor of some nets of the core set to 1 mohm: with the gate nets shorted the offset read +0.128 mV, with the outputs shorted +0.241 mV and with the sources shorted +0.341 mV. The remaining terms are therefore the gate wiring (about 0.22 mV) and the output wiring (about 0.11 mV), although each pair's gate wiring matches to 0.1 ohm at DC. Exchanging the vertical order of the gate trees or of the output tracks, the sides of the ports, or the order of the source tracks changed the offset at tt by no more than 0.11 mV (0.33 to 0.46 mV), in variants that were run the same way and not kept.
 
@@ -490,4 +511,4 @@ With the circuits of b4ae9e6 the RC offset grew to +0.644 mV at tt. The run deck
 
 The output term (0.11 mV) is therefore the difference between the two outputs' wiring resistance, whichever of them is changed, and commit 711bfb1 removes it by widening OUT_P's track. The gate term does not come from the trees in channel E, whose resistance moves the offset by less than 0.01 mV. The RC netlist holds each gate net's wiring capacitance (126 fF, to VSS and to every other net) as four equal parts on four of the net's nodes. For both gate nets one of these nodes is a finger's gate terminal, about 620 ohm from the port behind that finger's own poly, and it is a finger of xra_n for GRF_N but a finger of xrb_p for GRF_P, so the two nets load different pairs. In the run deck of 711bfb1, moving that part to the collector's midpoint node gives +0.061 mV at tt and +0.056 mV at fast, and moving only its coupling to the four source nets gives +0.426 mV at tt. The remaining RC offset thus comes from where the extracted netlist places the gate nets' capacitance, not from their wiring resistance, and it stays open at +0.530 mV at tt and +0.673 mV at fast against the 0.3 mV target.
 
-``make rc-conv`` ran the conv deck with the RC-extracted core on the circuits and layout of commit b4ae9e6, outside CI. It gave 7.641 dB at tt and 6.039 dB at fast_passives_high, with supply currents of 4.923 and 6.336 mA, where the capacitance-only core gives 5.427 mA at tt in the run of .ci/run on commit 032f3c6. On commit e7df895 (load degeneration 180 ohm, the output track of 711bfb1) it gives 7.642 and 6.098 dB, against 7.651 dB at fast_passives_high with the capacitance-only core. In the run deck at fast_passives_high, the RF gate nets' wiring resistors at a thousandth gave 6.627 dB, and every other net's wiring resistors at a thousandth gave 6.862 dB and 6.685 mA. The gate wiring thus costs 0.59 dB and the stack's wiring 0.82 dB at that crossing, and the 7 dB aimed at there stays open.
+``make rc-conv`` ran the conv deck with the RC-extracted core on the circuits and layout of commit b4ae9e6, outside CI. It gave 7.641 dB at tt and 6.039 dB at fast_passives_high, with supply currents of 4.923 and 6.336 mA, where the capacitance-only core gives 5.427 mA at tt in the run of .ci/run on commit 032f3c6. On commit e7df895 (load degeneration 180 ohm, the output track of 711bfb1) it gives 7.642 and 6.098 dB, against 7.651 dB at fast_passives_high with the capacitance-only core. In the run deck at fast_passives_high, the RF gate nets' wiring resistors at a thousandth gave 6.627 dB, and every other net's wiring resistors at a thousandth gave 6.862 dB and 6.685 mA. The gate wiring thus costs 0.59 dB and the stack's wiring 0.82 dB at that crossing, and the 7 dB aimed at there stays open. With the drawing of d3b35bb (more licon cuts on the gate pads, tail feeders on met3, see Series resistance) the same conv_rc run at fast_passives_high (``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0`` at commit 4bc4ac1) gives 6.277 dB and 6.356 mA, 0.18 dB more than the drawing of 711bfb1, and the 7 dB stays open. The RC offset at tt reads +0.539 mV against +0.530 mV.

@@ -662,8 +662,13 @@ def main(path):
     for name, (feeder, collector) in feeders.items():
         (outer, _), (_, inner) = sorted(ends[name])
         middle = (outer + inner) / 2
-        # the feeders are met3, and tail_a's risers pass under tail_b's feeder on met2
-        d.box("met3", -reach, feeder[0], reach, feeder[1])
+        # the feeders are met3, and tail_a's risers pass under tail_b's feeder on met2. Between
+        # the innermost straps the feeders stay met2, because met3 there couples to LOQ_N's
+        # crossing more than to LOQ_P, which raised the 1.22 GHz response
+        bridge = min(x for net, x, side, y in q_rows[1].straps if net == name) - 0.45
+        d.box("met2", -bridge - 0.9, feeder[0], bridge + 0.9, feeder[1])
+        for side in (-1, 1):
+            d.box("met3", side * bridge, feeder[0], side * reach, feeder[1])
         for side in (-1, 1):
             channel.track(name, -side * outer, -side * inner, *collector)
             x0, x1 = -side * middle - 1.2, -side * middle + 1.2

@@ -6,12 +6,12 @@ The mixer core is drawn by layout/core.py with klayout.db, from the kit's layers
 .. figure:: figures/mixer_core.png
    :width: 60%
 
-   The mixer core as drawn at commit d3b35bb, from its GDS by layout/figure.py (diffusion green, taps brown, poly red, resistor bodies orange, li violet, met1 blue, met2 pink, met3 cyan).
+   The mixer core as drawn at commit bc84044, from its GDS by layout/figure.py (diffusion green, taps brown, poly red, resistor bodies orange, li violet, met1 blue, met2 pink, met3 cyan).
 
 Floorplan
 ---------
 
-The devices are placed in four rows, one above the other, with a routing channel between each pair of rows. Tracks in the channels are met2, except the two tail feeders in channel C, which are met3. The switch rows reach their tracks on met1 straps, and the RF strips and the resistor heads reach theirs on met3. A ring of substrate taps on met1 surrounds the cell.
+The devices are placed in four rows, one above the other, with a routing channel between each pair of rows. Tracks in the channels are met2, except the two tail feeders in channel C, which are met3 outside their innermost straps. The switch rows reach their tracks on met1 straps, and the RF strips and the resistor heads reach theirs on met3. A ring of substrate taps on met1 surrounds the cell.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +322,7 @@ The largest single terms are the couplings between the RF drains and sources ins
 Series resistance
 -----------------
 
-An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts ``parasitics = "rc"`` on mixer_core) gives 4052 resistors at commit d3b35bb. ``python3 layout/core.py --series build/extracted/mixer_core.spice`` reads from it the resistance of each net in the stack between the terminals at its two ends, with the current shared equally among the fingers or heads that feed it. The table gives the drawing before the redraw for resistance (711bfb1), the redraw with metal shunts, which was not kept (5a5c2c4), and the present drawing (d3b35bb).
+An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts ``parasitics = "rc"`` on mixer_core) gives 4050 resistors at commit bc84044. ``python3 layout/core.py --series build/extracted/mixer_core.spice`` reads from it the resistance of each net in the stack between the terminals at its two ends, with the current shared equally among the fingers or heads that feed it. The table gives the drawing before the redraw for resistance (711bfb1), the redraw with metal shunts, which was not kept (5a5c2c4), and the present drawing (bc84044).
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ An RC extraction (``signoff extract long/kenduo_rc.toml mixer_core``, which puts
    * - path
      - 711bfb1 (ohm)
      - 5a5c2c4 (ohm)
-     - d3b35bb (ohm)
+     - bc84044 (ohm)
    * - RF sources to their resistor heads, sa_p and sa_n
      - 1.643, 1.643
      - 1.643, 1.643
@@ -372,7 +372,7 @@ Each 50 ohm degeneration resistor so has about 1.6 ohm on its source side and 4.
 
 Most of the stack's resistance lies in the contacts to diffusion, which no wiring can reach. Magic charges 185 ohm a licon cut on diffusion, so a switch column with its 23 cuts along 8 um carries about 8 ohm of contact, and about 10 ohm with the diffusion out to the gate, as a single switch strip extracted alone with the same commands shows. In the core each x column reads about 13.6 ohm from its track to its fingers, and each end of x_p, x_n and the tails meets about four columns. Each RF finger's gate terminal sits behind about 1350 ohm of lumped poly from each of its pads, which gives about 34 ohm a device however the pads are contacted. The LO gate nets are held the same way by their one-end contacted 8 um fingers (204 ohm from LOQ_P to its eight fingers, against 210 ohm with one licon cut a pad).
 
-The redraw of 5a5c2c4 laid met2 on via1 over every switch column, joined the Q strips' x and tail columns to their tracks by met3 shunts, made the tail feeders 2.8 um and the collectors 2.0 um tall with met1 beside them, and grew the cell by 4 um. It lowered the tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm, but the capacitance-only extraction then gave x_p and x_n 67.8 fF in total against 40.6 fF, and tail_a and tail_b 99.7 fF against 64.2 and 65.0 fF, mostly as coupling between the two x nets, between the two tails and to VSS. With the capacitance-only core, ``signoff sim crossings/kenduo_crossings.toml conv --corner fast_passives_high --samples 0`` gave 7.387 dB on 5a5c2c4 against 7.651 dB on 711bfb1. In the RC deck at fast_passives_high of commit e7df895, the wiring resistors of tail_a, tail_b, x_p and x_n at a thousandth (about 22 ohm in this table) gave 6.711 dB against 6.098 dB, about 0.03 dB an ohm, so the 4 ohm gained were worth about 0.1 dB. With the RC-extracted core of 5a5c2c4, ``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0`` gave 6.089 dB against 6.098 dB on 711bfb1, and the shunts were removed. Met3 laid over the met2 feeders and collectors, tried on the drawing of 6d631c1 and not kept, lowered the tails by 0.35 and 0.47 ohm for 10 fF on each. The present drawing keeps the changes that add almost no capacitance to the stack: three licon cuts on every RF gate pad, two on the switch pads that join two fingers, tail feeders on met3 in place of met2 with wider landings of the tail straps, and 2.4 um tail risers at the collectors' midpoints. They lower the tails by 0.50 and 1.06 ohm and the gate wiring by 5.4 ohm a device, while the capacitance-only extraction gives tail_a and tail_b 64.8 and 65.8 fF against 64.2 and 65.0 fF at 711bfb1.
+The redraw of 5a5c2c4 laid met2 on via1 over every switch column, joined the Q strips' x and tail columns to their tracks by met3 shunts, made the tail feeders 2.8 um and the collectors 2.0 um tall with met1 beside them, and grew the cell by 4 um. It lowered the tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm, but the capacitance-only extraction then gave x_p and x_n 67.8 fF in total against 40.6 fF, and tail_a and tail_b 99.7 fF against 64.2 and 65.0 fF, mostly as coupling between the two x nets, between the two tails and to VSS. With the capacitance-only core, ``signoff sim crossings/kenduo_crossings.toml conv --corner fast_passives_high --samples 0`` gave 7.387 dB on 5a5c2c4 against 7.651 dB on 711bfb1. In the RC deck at fast_passives_high of commit e7df895, the wiring resistors of tail_a, tail_b, x_p and x_n at a thousandth (about 22 ohm in this table) gave 6.711 dB against 6.098 dB, about 0.03 dB an ohm, so the 4 ohm gained were worth about 0.1 dB. With the RC-extracted core of 5a5c2c4, ``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0`` gave 6.089 dB against 6.098 dB on 711bfb1, and the shunts were removed. Met3 laid over the met2 feeders and collectors, tried on the drawing of 6d631c1 and not kept, lowered the tails by 0.35 and 0.47 ohm for 10 fF on each. The present drawing keeps the changes that add almost no capacitance to the stack: three licon cuts on every RF gate pad, two on the switch pads that join two fingers, tail feeders on met3 in place of met2 outside their innermost straps, with wider landings of the tail straps, and 2.4 um tail risers at the collectors' midpoints. They lower the tails by 0.50 and 1.06 ohm and the gate wiring by 5.4 ohm a device, while the capacitance-only extraction gives tail_a and tail_b 64.6 and 65.8 fF against 64.2 and 65.0 fF at 711bfb1. Commit d3b35bb had the feeders on met3 across the axis as well, where they coupled 0.21 fF more to LOQ_N than to LOQ_P through the LOQ crossing, and the 1.22 GHz rejection at tt fell from 77.0 to 63.0 dB. Between the innermost straps the feeders are met2 again, which gives back 76.9 dB (``signoff sim signoff/kenduo.toml conv --corner tt --samples 0`` at commit bc84044) at the same series resistance.
 
 Verification
 ------------

@@ -116,4 +116,4 @@ With 240 ohm of load degeneration, ``make crossings`` on the circuits of commit 
 Wiring shunts whose capacitance cost more gain than their resistance gave
 -------------------------------------------------------------------------
 
-The redraw of commit 5a5c2c4 lowered the RC-extracted tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm with met2 and met3 shunts on the switch columns and taller tail tracks, but it added about 27 fF to each x net and 35 fF to each tail. With the capacitance-only core the conv bench at fast_passives_high then gave 7.387 dB against 7.651 dB, a loss of 0.26 dB against about 0.1 dB that the resistance was worth, and the RC-extracted core gave 6.089 dB against 6.098 dB (``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0``). The shunts and the taller tracks were removed in commit 6d631c1, and commit d3b35bb lowered the tails instead by moving their feeders from met2 to met3 on the same footprint, which adds less than 1 fF to each tail. Across the axis, though, the met3 feeders coupled 0.21 fF more to LOQ_N than to LOQ_P through the LOQ crossing, and the 1.22 GHz rejection at tt fell from 77.0 to 63.0 dB in the sign-off run. Commit bc84044 keeps the feeders on met2 between their innermost straps, which restores 76.9 dB at the same series resistance (mixer core layout manual, Series resistance). Wider switch columns with two columns of licon cuts did not help either, because Magic places each column's node at its centre and charges the wider diffusion out to the gate, so a single switch strip read 11.5 ohm a column at 0.65 um against 10.3 ohm at 0.4 um.
+The redraw of commit 5a5c2c4 lowered the RC-extracted tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm with met2 and met3 shunts on the switch columns and taller tail tracks, but it added about 27 fF to each x net and 35 fF to each tail. With the capacitance-only core the conv bench at fast_passives_high then gave 7.387 dB against 7.651 dB, a loss of 0.26 dB against about 0.1 dB that the resistance was worth, and the RC-extracted core gave 6.089 dB against 6.098 dB (``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0``). The shunts and the taller tracks were removed in commit 6d631c1, and commit d3b35bb lowered the tails instead by moving their feeders from met2 to met3 on the same footprint, which adds less than 1 fF to each tail. Across the axis, though, the met3 feeders coupled 0.21 fF more to LOQ_N than to LOQ_P through the LOQ crossing, and the 1.22 GHz rejection at tt fell from 77.0 to 63.0 dB in the sign-off run of commit 4bc4ac1. Commit bc84044 keeps the feeders on met2 between their innermost straps, which restores 76.9 dB at the same series resistance (mixer core layout manual, Series resistance). Wider switch columns with two columns of licon cuts did not help either, because Magic places each column's node at its centre and charges the wider diffusion out to the gate, so a single switch strip read 11.5 ohm a column at 0.65 um against 10.3 ohm at 0.4 um.

@@ -372,7 +372,7 @@ Each 50 ohm degeneration resistor so has about 1.6 ohm on its source side and 4.
 
 Most of the stack's resistance lies in the contacts to diffusion, which no wiring can reach. Magic charges 185 ohm a licon cut on diffusion, so a switch column with its 23 cuts along 8 um carries about 8 ohm of contact, and about 10 ohm with the diffusion out to the gate, as a single switch strip extracted alone with the same commands shows. In the core each x column reads about 13.6 ohm from its track to its fingers, and each end of x_p, x_n and the tails meets about four columns. Each RF finger's gate terminal sits behind about 1350 ohm of lumped poly from each of its pads, which gives about 34 ohm a device however the pads are contacted. The LO gate nets are held the same way by their one-end contacted 8 um fingers (204 ohm from LOQ_P to its eight fingers, against 210 ohm with one licon cut a pad).
 
-The redraw of 5a5c2c4 laid met2 on via1 over every switch column, joined the Q strips' x and tail columns to their tracks by met3 shunts, made the tail feeders 2.8 um and the collectors 2.0 um tall with met1 beside them, and grew the cell by 4 um. It lowered the tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm, but the capacitance-only extraction then gave x_p and x_n 67.8 fF in total against 40.6 fF, and tail_a and tail_b 99.7 fF against 64.2 and 65.0 fF, mostly as coupling between the two x nets, between the two tails and to VSS. With the capacitance-only core, ``signoff sim crossings/kenduo_crossings.toml conv --corner fast_passives_high --samples 0`` gave 7.387 dB on 5a5c2c4 against 7.651 dB on 711bfb1. In the RC deck at fast_passives_high of commit e7df895, the wiring resistors of tail_a, tail_b, x_p and x_n at a thousandth (about 22 ohm in this table) gave 6.711 dB against 6.098 dB, about 0.03 dB an ohm, so the 4 ohm gained were worth about 0.1 dB. With the RC-extracted core of 5a5c2c4, ``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0`` gave 6.089 dB against 6.098 dB on 711bfb1, and the shunts were removed. Met3 laid over the met2 feeders and collectors, tried on the drawing of 6d631c1 and not kept, lowered the tails by 0.35 and 0.47 ohm for 10 fF on each. The present drawing keeps the changes that add almost no capacitance to the stack: three licon cuts on every RF gate pad, two on the switch pads that join two fingers, tail feeders on met3 in place of met2 outside their innermost straps, with wider landings of the tail straps, and 2.4 um tail risers at the collectors' midpoints. They lower the tails by 0.50 and 1.06 ohm and the gate wiring by 5.4 ohm a device, while the capacitance-only extraction gives tail_a and tail_b 64.6 and 65.8 fF against 64.2 and 65.0 fF at 711bfb1. Commit d3b35bb had the feeders on met3 across the axis as well, where they coupled 0.21 fF more to LOQ_N than to LOQ_P through the LOQ crossing, and the 1.22 GHz rejection at tt fell from 77.0 to 63.0 dB. Between the innermost straps the feeders are met2 again, which gives back 76.9 dB (``signoff sim signoff/kenduo.toml conv --corner tt --samples 0`` at commit bc84044) at the same series resistance.
+The redraw of 5a5c2c4 laid met2 on via1 over every switch column, joined the Q strips' x and tail columns to their tracks by met3 shunts, made the tail feeders 2.8 um and the collectors 2.0 um tall with met1 beside them, and grew the cell by 4 um. It lowered the tails by 1.1 and 1.6 ohm and x_p and x_n by 0.7 ohm, but the capacitance-only extraction then gave x_p and x_n 67.8 fF in total against 40.6 fF, and tail_a and tail_b 99.7 fF against 64.2 and 65.0 fF, mostly as coupling between the two x nets, between the two tails and to VSS. With the capacitance-only core, ``signoff sim crossings/kenduo_crossings.toml conv --corner fast_passives_high --samples 0`` gave 7.387 dB on 5a5c2c4 against 7.651 dB on 711bfb1. In the RC deck at fast_passives_high of commit e7df895, the wiring resistors of tail_a, tail_b, x_p and x_n at a thousandth (about 22 ohm in this table) gave 6.711 dB against 6.098 dB, about 0.03 dB an ohm, so the 4 ohm gained were worth about 0.1 dB. With the RC-extracted core of 5a5c2c4, ``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0`` gave 6.089 dB against 6.098 dB on 711bfb1, and the shunts were removed. Met3 laid over the met2 feeders and collectors, tried on the drawing of 6d631c1 and not kept, lowered the tails by 0.35 and 0.47 ohm for 10 fF on each. The present drawing keeps the changes that add almost no capacitance to the stack: three licon cuts on every RF gate pad, two on the switch pads that join two fingers, tail feeders on met3 in place of met2 outside their innermost straps, with wider landings of the tail straps, and 2.4 um tail risers at the collectors' midpoints. They lower the tails by 0.50 and 1.06 ohm and the gate wiring by 5.4 ohm a device, while the capacitance-only extraction gives tail_a and tail_b 64.6 and 65.8 fF against 64.2 and 65.0 fF at 711bfb1. Commit d3b35bb had the feeders on met3 across the axis as well, where they coupled 0.21 fF more to LOQ_N than to LOQ_P through the LOQ crossing, and the 1.22 GHz rejection at tt fell from 77.0 to 63.0 dB (sign-off run of commit 4bc4ac1). Between the innermost straps the feeders are met2 again, which gives back 76.9 dB (``signoff sim signoff/kenduo.toml conv --corner tt --samples 0`` at commit bc84044) at the same series resistance.
 
 Verification
 ------------
@@ -384,7 +384,7 @@ The planted fault tests/faults/core_q_gate_on_wrong_lo.patch gives one finger of
 Results
 -------
 
-``signoff run signoff/kenduo_core.toml -j 1`` at commit 4bc4ac1 (the drawing of d3b35bb, outside CI) ended SIGNOFF PASS. DRC passed in the kit's KLayout deck and in Magic's full rules, LVS matched, the capacitance-only extraction gave 788.0 fF of wiring, and the planted fault failed LVS as it must. The conv bench ran on the whole circuit with the extracted core and every other block's schematic, nominal. The run of commit 9a911b2 (the drawing of 711bfb1, with the circuits before the load repair of e7df895) is given beside it.
+``signoff run signoff/kenduo_core.toml -j 1`` at commit 3677c61 (the drawing of bc84044, outside CI) ended SIGNOFF PASS. DRC passed in the kit's KLayout deck and in Magic's full rules, LVS matched, the capacitance-only extraction gave 787.9 fF of wiring, and the planted fault failed LVS as it must. The conv bench ran on the whole circuit with the extracted core and every other block's schematic, nominal. The run of commit 9a911b2 (the drawing of 711bfb1, with the circuits before the load repair of e7df895) is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -394,8 +394,8 @@ Results
      - slow
      - fast
      - limit
-   * - conversion gain (conv.cg_db), 4bc4ac1
-     - 9.174 dB
+   * - conversion gain (conv.cg_db), 3677c61
+     - 9.175 dB
      - 8.667 dB
      - 9.093 dB
      - at least 6 dB
@@ -404,19 +404,19 @@ Results
      - 8.713 dB
      - 8.284 dB
      - at least 6 dB
-   * - 1.22 GHz rejection, nominal (conv.lo1_rejection_db), 4bc4ac1
-     - 63.0 dB
-     - 61.3 dB
-     - 53.4 dB
+   * - 1.22 GHz rejection, nominal (conv.lo1_rejection_db), 3677c61
+     - 76.9 dB
+     - 78.7 dB
+     - 52.5 dB
      -
    * - the same, 9a911b2
      - 77.0 dB
      - 79.2 dB
      - 52.5 dB
      -
-   * - supply current, LO running (conv.idd_ma), 4bc4ac1
+   * - supply current, LO running (conv.idd_ma), 3677c61
      - 5.429 mA
-     - 3.469 mA
+     - 3.468 mA
      - 8.069 mA
      -
    * - the same, 9a911b2

@@ -151,7 +151,7 @@ Every row holds at every crossing, except the stretch noise row, which misses at
 IF offset
 ---------
 
-A sigma read from 10 samples spreads by about 22 %, so the 10-sample rows above show only that nothing breaks. The offset was run with 120 samples at tt, slow and fast and at slow_cold_high_vdd, the crossing with the largest 10-sample figure in the run of b4ae9e6 (7.84 mV). On the circuits of commit e7df895 the sigma is 5.779, 5.819 and 5.429 mV at tt, slow and fast, and 5.914 mV at slow_cold_high_vdd, against the 6.4 mV that keeps any 30 seeds under 8 mV. In blocks of seeds 1 to 30, 31 to 60, 61 to 90 and 91 to 120, slow_cold_high_vdd reads 5.751, 6.663, 4.832 and 5.925 mV. These come from ``make offset-samples`` and from ``make offset-samples OFFSET_CONFIG=crossings/kenduo_crossings.toml OFFSET_CORNERS=slow_cold_high_vdd``, outside CI. With 240 ohm of load degeneration (commit b4ae9e6), the same runs gave 5.593, 5.760, 4.861 and 5.884 mV.
+A sigma read from 10 samples spreads by about 22 %, so the 10-sample rows above show only that nothing breaks. The offset was run with 120 samples at tt, slow and fast and at slow_cold_high_vdd, the crossing with the largest 10-sample figure in the run of b4ae9e6 (7.84 mV). On the circuits of commit e7df895 the sigma is 5.779, 5.819 and 5.429 mV at tt, slow and fast, and 5.914 mV at slow_cold_high_vdd, against the 6.4 mV that keeps any 30 seeds under 8 mV. In blocks of seeds 1 to 30, 31 to 60, 61 to 90 and 91 to 120, slow_cold_high_vdd reads 5.751, 6.663, 4.832 and 5.925 mV. These come from ``make offset-samples`` and from ``make offset-samples OFFSET_CONFIG=crossings/kenduo_crossings.toml OFFSET_CORNERS=slow_cold_high_vdd``, outside CI. With 240 ohm of load degeneration (commit b4ae9e6), the same runs gave 5.593, 5.760, 4.861 and 5.884 mV. With the core's wiring redrawn for resistance (commit fcd4337, the drawing of bc84044) they give 5.779, 5.818, 5.429 and 5.914 mV, and the same blocks of 30 seeds.
 
 Runs of the design review of the landed specification, outside CI with 120 samples at tt, gave 8.29 mV with the extracted core of that time, above the limit. In blocks of 30 seeds they read 7.25, 10.45, 7.83 and 7.66 mV, so that row passed in CI on seeds 1 to 30 only. The RF pairs' threshold mismatch set about three quarters of the variance. The RF devices are now 320 x 0.4 um, the loads 800 um2, and both degenerations 40 um wide (design failures, RF device area and offset window).
 

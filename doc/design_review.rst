@@ -141,17 +141,17 @@ With every row built and signed off, the landed state was reviewed again, and ea
    * - G1
      - The offset row passed on its seed set: 120 samples at tt gave 8.29 mV with the extracted core, and blocks of 30 seeds ranged from 7.25 to 10.45 mV. The RF devices set about 70 % of the variance.
      - breaks a row (false pass)
-     - RF devices 320 x 0.4 um as four binned instances each, RF degeneration 40 um wide, loads 800 um2 with 180 ohm of degeneration, and a CMFB tail of three units so the offset window stays settled (design failures, RF device area and offset window). ``make offset-samples`` on the circuits of commit e7df895 (load degeneration 180 ohm) gives 5.779, 5.819 and 5.429 mV at tt, slow and fast over 120 samples with the extracted core, against 6.4 mV, and 5.914 mV at slow_cold_high_vdd, the worst crossing; the blocks of seeds 1-30, 31-60, 61-90 and 91-120 stay within 4.32 to 6.66 mV. With 240 ohm (commit b4ae9e6) the same runs gave 5.593, 5.760, 4.861 and 5.884 mV.
+     - RF devices 320 x 0.4 um as four binned instances each, RF degeneration 40 um wide, loads 800 um2 with 180 ohm of degeneration, and a CMFB tail of three units so the offset window stays settled (design failures, RF device area and offset window). ``make offset-samples`` on the circuits of commit e7df895 (load degeneration 180 ohm) gives 5.779, 5.819 and 5.429 mV at tt, slow and fast over 120 samples with the extracted core, against 6.4 mV, and 5.914 mV at slow_cold_high_vdd, the worst crossing; the blocks of seeds 1-30, 31-60, 61-90 and 91-120 stay within 4.32 to 6.66 mV. With 240 ohm (commit b4ae9e6) the same runs gave 5.593, 5.760, 4.861 and 5.884 mV, and with the wiring redrawn for resistance (commit fcd4337, the drawing of bc84044) 5.779, 5.818, 5.429 and 5.914 mV.
      - ``make offset-samples`` outside CI; rows if_offset, if_offset_corners and if_offset_settled with 30 samples in CI.
    * - G2
      - Capacitance-only extraction leaves out about 10 ohm in series with each degeneration resistor, so with RC the stack carried 20 % less current.
      - costs margin
-     - The bias replica feeds one twentieth of the stack and carries an estimate of the series resistance read from an RC extraction of the drawn core, 9.6 ohm beside each degeneration resistor and 13 ohm in the switch and ground path, scaled like the replica. With the RC-extracted core the conv deck gives 7.642 dB at tt and 6.098 dB at fast_passives_high, against 7 dB, with supply currents of 4.923 and 6.335 mA (``make rc-conv`` on the circuits of commit e7df895; 7.641 and 6.039 dB on b4ae9e6). In the run deck of b4ae9e6 at fast_passives_high, the RF gate nets' wiring accounts for 0.59 dB and the wiring of every other net for 0.82 dB of the loss.
+     - The bias replica feeds one twentieth of the stack and carries an estimate of the series resistance read from an RC extraction of the core as drawn for the landed specification, 9.6 ohm beside each degeneration resistor and 13 ohm in the switch and ground path, scaled like the replica. The core's wiring was redrawn for resistance (commit bc84044: three licon cuts on every RF gate pad, two on the switch pads, tail feeders on met3), which leaves 4.1 and 4.5 ohm on the tails and about 35 ohm from each gate port to a device's fingers in the RC extraction, most of it in the diffusion contacts and the lumped finger poly. With the RC-extracted core the conv deck gives 7.816 dB at tt and 6.283 dB at fast_passives_high, against 7 dB (``signoff sim long/kenduo_rc.toml conv_rc`` on the drawing of bc84044; 7.642 and 6.098 dB on e7df895). Metal shunts on the switch columns lowered the resistance further but added capacitance and gave 6.089 dB, so they were not kept (design failures). Three attempts are recorded and the crossing stays unmet.
      - ``make rc-conv`` outside CI, under a bench of its own with a 60-minute bound; fast_passives_high listed in signoff/pending as rc_conversion_gain.
    * - G3
      - One VSS label at a corner of a thin ring, the stack current returned at the bottom, RF taps on the top and each output's RF devices on one side gave -1.55 mV of nominal offset at tt with RC.
      - costs margin
-     - A VSS pin on the axis under the I pair, the RF taps on a tie of their own that meets VSS only at that pin, OUT_N strips outermost and OUT_P inner on both sides, resistors as mirrored halves, and tail and gate collectors fed at their midpoints (layout manual). The OUT_P track is widened so that both outputs have the same wiring resistance. The nominal RC offset is +0.530 mV at tt and +0.689 mV at fast on commit edec3cd (+0.530 and +0.673 mV on 711bfb1, with 240 ohm of load degeneration), above the 0.3 mV aimed at, and the run decks show that the rest comes from where the RC netlist puts the gate nets' wiring capacitance (+0.060 and +0.056 mV on edec3cd with the terminal's share moved to the gate ports, layout manual).
+     - A VSS pin on the axis under the I pair, the RF taps on a tie of their own that meets VSS only at that pin, OUT_N strips outermost and OUT_P inner on both sides, resistors as mirrored halves, and tail and gate collectors fed at their midpoints (layout manual). The OUT_P track is widened so that both outputs have the same wiring resistance. The nominal RC offset is +0.539 mV at tt and +0.694 mV at fast on the drawing of bc84044 (+0.530 and +0.689 mV on the drawing of 711bfb1 with the circuits of e7df895), above the 0.3 mV aimed at, and the run decks show that the rest comes from where the RC netlist puts the gate nets' wiring capacitance (+0.083 and +0.085 mV with the terminal's share moved to the gate ports, layout manual).
      - ``signoff sim long/kenduo_rc.toml offset --samples 0`` at tt and fast, outside CI; tests/test_layout_centroid.py; listed in signoff/pending as rc_offset_nominal, a tool row.
    * - G4
      - Two via2 cuts carried 1.22 to 1.76 mA on each IF port against 0.48 mA a cut at 90 C, and the LO and RF ports had one cut.

@@ -42,7 +42,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacit
 
 signoff/kenduo_core.toml signs off the drawn core alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the extraction, and conversion gain with the extracted core in the whole circuit (the same figures as above). signoff/kenduo.toml holds every row of the specification. Both runs ended SIGNOFF PASS, and the four planted faults were caught: a Q-switch finger on the wrong LO line in the layout (LVS), the start-up sense device on the wrong gate line (startup_fast_ramp), an RF gate-bias resistor landing on the other side (model_agreement) and the I and Q state bits exchanged in the test logic (logic_bench). The noise row misses its stretch limit, which gates nothing, and stands in signoff/pending with its figures and three recorded attempts (Kenduo noise figure estimate). In its table signoff labels every row of signoff/kenduo.toml "met on the schematic", the core's as well; the run folders' cells.spice hold the extracted core.
 
-Outside CI, `make iip3-transistors` gave an IIP3 of 9.573 dBm on the transistors with the extracted core at tt (commit 2f9a9cb), against 10.552 dBm from the model (doc/model.rst). With 30 samples the IF offset sigma read 6.36 to 7.30 mV at the four crossings of the ranges (extracted core, `signoff sim crossings/kenduo_crossings.toml offset` at commit 8a2fa1e, doc/crossings.rst). Those runs show the row passing on their seeds, not a margin. Runs of the design review of the landed specification with 120 samples at tt, outside CI, gave 8.29 mV with the extracted core and 7.95 mV with the schematic core, and blocks of 30 seeds ranged from 7.25 to 10.45 mV (extracted core). The redesigned circuit (RF devices 320 x 0.4 um, loads 800 um2 with 180 ohm of degeneration) gives 5.779, 5.819 and 5.429 mV at tt, slow and fast over 120 samples with the extracted core, against the 6.4 mV that keeps any 30 seeds under 8 mV, and 5.914 mV at slow_cold_high_vdd, the crossing with the largest 10-sample figure. Its blocks of 30 seeds read 4.32 to 6.66 mV (`make offset-samples`, and the same target with OFFSET_CONFIG=crossings/kenduo_crossings.toml OFFSET_CORNERS=slow_cold_high_vdd, on the circuits of commit e7df895, outside CI). With the RC-extracted core, `make rc-conv` gives 7.642 dB at tt and 6.098 dB at fast_passives_high (commit e7df895), the latter below the 7 dB aimed at and listed in signoff/pending. The redraw of the core's wiring in commit bc84044 raises the figure at fast_passives_high to 6.283 dB (Kenduo mixer core layout, Series resistance), still below 7 dB. At the four crossings every row holds except the stretch noise row, with the worst rejection sample at 27.3 dB (Crossings, Results).
+Outside CI, `make iip3-transistors` gave an IIP3 of 9.573 dBm on the transistors with the extracted core at tt (commit 2f9a9cb), against 10.552 dBm from the model (doc/model.rst). With 30 samples the IF offset sigma read 6.36 to 7.30 mV at the four crossings of the ranges (extracted core, `signoff sim crossings/kenduo_crossings.toml offset` at commit 8a2fa1e, doc/crossings.rst). Those runs show the row passing on their seeds, not a margin. Runs of the design review of the landed specification with 120 samples at tt, outside CI, gave 8.29 mV with the extracted core and 7.95 mV with the schematic core, and blocks of 30 seeds ranged from 7.25 to 10.45 mV (extracted core). The redesigned circuit (RF devices 320 x 0.4 um, loads 800 um2 with 180 ohm of degeneration) gives 5.779, 5.819 and 5.429 mV at tt, slow and fast over 120 samples with the extracted core, against the 6.4 mV that keeps any 30 seeds under 8 mV, and 5.914 mV at slow_cold_high_vdd, the crossing with the largest 10-sample figure. Its blocks of 30 seeds read 4.32 to 6.66 mV (`make offset-samples`, and the same target with OFFSET_CONFIG=crossings/kenduo_crossings.toml OFFSET_CORNERS=slow_cold_high_vdd, on the circuits of commit e7df895, outside CI). The same runs on commit fcd4337, which has the core's wiring redrawn for resistance (drawing of bc84044), give 5.779, 5.818, 5.429 and 5.914 mV. With the RC-extracted core, `make rc-conv` gives 7.642 dB at tt and 6.098 dB at fast_passives_high (commit e7df895), the latter below the 7 dB aimed at and listed in signoff/pending. The redraw of the core's wiring in commit bc84044 gives 7.816 dB at tt and 6.283 dB at fast_passives_high (`signoff sim long/kenduo_rc.toml conv_rc`, Kenduo mixer core layout, Series resistance), still below 7 dB at that crossing after three recorded attempts. At the four crossings every row holds except the stretch noise row, with the worst rejection sample at 27.3 dB (Crossings, Results).
 
 ## Commands
 

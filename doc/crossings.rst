@@ -38,7 +38,7 @@ Results
 
 ``make crossings`` ran every bench at the four crossings on the circuits of commit b4ae9e6, with 10 fixed-seed samples where a row has any. slow_cold_high_vdd ran through the target with ``-j 4``, and the other three crossings at once, each with the target's command and ``-j 2``. At fast_hot_low_vdd the conversion gain read 5.868 dB, below the specification's 6 dB, because the loads ran in triode with 240 ohm of degeneration (design failures, loads in triode). At the same crossing, the model and agreement benches and the cmfb bench's step stopped on IF levels that had not settled. The other rows held at every crossing, with the worst rejection with mismatch at 27.3 dB (slow_passives_low) and the lowest CMFB phase margin at 50.5 deg (slow_passives_low).
 
-The load degeneration is now 180 ohm (commit e7df895), and the table below is of that circuit. The nominal rows come from ``signoff sim crossings/kenduo_crossings.toml conv`` and from the same command for cmfb, powerup, model, agreement, lo_chain, noise and startup, each with ``--samples 0`` at all four crossings. The test and offset rows come from ``signoff sim crossings/kenduo_crossings.toml conv test offset --samples 10`` at the four crossings, on commit e7df895 or on later commits that change only documents and tests, outside CI. The conv samples of that run were stopped at slow_cold_high_vdd after 8 of 10, so the rejection and drift rows with samples come from ``signoff sim crossings/kenduo_crossings.toml conv --corner C --samples 10 -j 1`` at each crossing on commit edec3cd, which has the circuits and drawing of e7df895. On b4ae9e6 the worst rejection sample read 35.1, 33.5, 27.3 and 34.2 dB at the four crossings.
+The load degeneration is now 180 ohm (commit e7df895), and the core's wiring has been redrawn for resistance (drawing of bc84044). The table below is of commit fcd4337, which holds both. The conv, test and offset rows come from ``signoff sim crossings/kenduo_crossings.toml conv test offset --corner C --samples 10 -j 1`` and the cmfb, powerup, model, agreement and noise rows from ``signoff sim crossings/kenduo_crossings.toml cmfb powerup model agreement noise --corner C --samples 0 -j 1``, at each crossing, outside CI. The start-up and LO chain benches simulate schematics whose circuits have not changed since e7df895, so their rows are those of e7df895 (the same command for startup and lo_chain with ``--samples 0``). On e7df895, with the drawing of 711bfb1, every figure of the table read the same to within 0.02 dB, 0.4 dB of rejection and 0.01 mV. On b4ae9e6 the worst rejection sample read 35.1, 33.5, 27.3 and 34.2 dB at the four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -51,18 +51,18 @@ The load degeneration is now 180 ohm (commit e7df895), and the table below is of
      - fast_passives_high
    * - conversion gain, nominal (conv)
      - at least 6 dB
-     - 8.73 dB
-     - 7.81 dB
+     - 8.72 dB
+     - 7.80 dB
      - 10.55 dB
      - 7.65 dB
    * - 1.22 GHz rejection, nominal (conv)
      - at least 25 dB
      - 71.9 dB
      - 54.6 dB
-     - 77.9 dB
+     - 77.6 dB
      - 49.3 dB
    * - supply current, nominal (conv)
-     - below 11 mA at tt
+     - below 11 mA
      - 4.75 mA
      - 6.19 mA
      - 4.23 mA
@@ -78,7 +78,7 @@ The load degeneration is now 180 ohm (commit e7df895), and the table below is of
      - 0.0118 mV
      - 0.0233 mV
      - 0.0087 mV
-     - 0.0157 mV
+     - 0.0158 mV
    * - IF offset sigma, 10 samples (offset)
      - below 8 mV
      - 7.79 mV
@@ -87,10 +87,10 @@ The load degeneration is now 180 ohm (commit e7df895), and the table below is of
      - 7.24 mV
    * - offset window change, worst of 10 samples (offset)
      - at most 0.1 mV
-     - 0.0039 mV
-     - 0.0098 mV
+     - 0.0040 mV
+     - 0.0099 mV
      - 0.0042 mV
-     - 0.0062 mV
+     - 0.0061 mV
    * - test states, fewest in a sample of 10 (test)
      - 4
      - 4
@@ -114,7 +114,7 @@ The load degeneration is now 180 ohm (commit e7df895), and the table below is of
      - 14.69 mV
      - 14.78 mV
      - 11.89 mV
-     - 20.46 mV
+     - 20.47 mV
    * - lowest high level of the switch gates (lo_chain)
      - at least 1.5 V
      - 2.034 V
@@ -143,7 +143,7 @@ The load degeneration is now 180 ohm (commit e7df895), and the table below is of
      - below 15 dB
      - 23.75 dB
      - 25.19 dB
-     - 22.81 dB
+     - 22.82 dB
      - 26.34 dB
 
 Every row holds at every crossing, except the stretch noise row, which misses at all four. The worst rejection sample, 27.3 dB at slow_passives_low, is 2.3 dB above the specification's 25 dB. The conversion gain is lowest at fast_passives_high (7.65 dB) and fast_hot_low_vdd (7.81 dB). The common-mode step overshoots most at slow_passives_low (20.0 %), where the tap resistance is highest, and the phase margin there (51.5 deg) is the lowest of the four.

@@ -181,7 +181,7 @@ With every row built and signed off, the landed state was reviewed again, and ea
    * - G9
      - The typical supply was 6.04 mA against the 5.5 mA expected.
      - costs margin
-     - LO buffer stages 1 and 2 at half width and a smaller third stage. The extracted core gives 5.427 mA at tt in the runs of .ci/run on commits 032f3c6 and 3bde90f.
+     - LO buffer stages 1 and 2 at half width and a smaller third stage. The extracted core gives 5.427 mA at tt in the runs of .ci/run on commits 032f3c6 and 3bde90f, and 5.429 mA in the run on commit 4009fc2, with the wiring of bc84044.
      - row supply_current_expected in CI; lo_chain rows on the gate levels.
 
 Figures the review asked for

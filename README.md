@@ -15,21 +15,21 @@ Kenduo is a subharmonic double-balanced downconversion mixer on SKY130 (sky130A,
 
 ## Results
 
-Every figure below is from a run of `.ci/run` in a clean clone of commit 032f3c6 with an empty HOME, which calls `make test`. Both configurations ended SIGNOFF PASS there; its unit tests stopped on two kit-library tests that had been marked as expected failures and now pass, which commit 6a5ecf5 mends, and the circuits have not changed since. The mixer core is drawn (layout/core.py) and simulated from its capacitance-only extraction; the other blocks are simulated from their schematics, with junction areas. So "extracted core" below means the whole circuit with the extracted mixer core. The model rows come from the real-number SystemVerilog model (model/kenduo.sv), whose parameters the model bench takes from block simulations at the same corner. doc/datasheet.rst gives the full electrical characteristics from the same run.
+Every figure below is from a run of `.ci/run` in a clean clone of commit 4009fc2 with an empty HOME, which calls `make test`. Both configurations ended SIGNOFF PASS there, the four planted faults were caught and the 379 unit tests passed. The mixer core is drawn (layout/core.py) and simulated from its capacitance-only extraction; the other blocks are simulated from their schematics, with junction areas. So "extracted core" below means the whole circuit with the extracted mixer core. The model rows come from the real-number SystemVerilog model (model/kenduo.sv), whose parameters the model bench takes from block simulations at the same corner. doc/datasheet.rst gives the full electrical characteristics from the same run.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| conversion gain, RF port to differential IF | at least 6 dB | 9.179 dB | 8.671 dB | 9.098 dB | extracted core |
-| 1.22 GHz response below the 2.42 GHz response, nominal | at least 25 dB | 77.1 dB | 79.0 dB | 52.5 dB | extracted core |
+| conversion gain, RF port to differential IF | at least 6 dB | 9.175 dB | 8.667 dB | 9.093 dB | extracted core |
+| 1.22 GHz response below the 2.42 GHz response, nominal | at least 25 dB | 76.9 dB | 78.7 dB | 52.5 dB | extracted core |
 | the same, 10 mismatch samples (worst) | at least 25 dB | 35.0 dB | | | extracted core |
 | IF offset sigma, 30 mismatch samples | below 8 mV | 5.545 mV | 5.717 mV | 5.087 mV | extracted core |
 | test states that latch the expected sign (every sample of 10) | 4 | 4 | 4 | 4 | extracted core |
-| supply current, LO running | below 11 mA at tt, 5.5 mA expected | 5.427 mA | | | extracted core |
+| supply current, LO running | below 11 mA at tt, 5.5 mA expected | 5.429 mA | | | extracted core |
 | start-up ratio, 100 ns ramp | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | bias schematic |
 | start-up ratio, 1 ms ramp | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | bias schematic |
-| IF common mode 400 ns after a 100 ns supply ramp, against a settled run (project row) | within 50 mV | 14.96 mV | 23.97 mV | 8.88 mV | extracted core |
+| IF common mode 400 ns after a 100 ns supply ramp, against a settled run (project row) | within 50 mV | 14.96 mV | 23.97 mV | 8.89 mV | extracted core |
 | CMFB phase margin (double injection, whole top, switches frozen) | at least 45 deg | 59.5 deg | 60.0 deg | 62.3 deg | extracted core |
-| DSB noise figure, estimate from .noise with the LO switches frozen, referred through the bench's own conversion transient (stretch) | below 15 dB | 24.44 dB | 24.12 dB | 25.10 dB | extracted core |
+| DSB noise figure, estimate from .noise with the LO switches frozen, referred through the bench's own conversion transient (stretch) | below 15 dB | 24.44 dB | 24.12 dB | 25.11 dB | extracted core |
 | IIP3, input-referred in 50 ohm, tones at 2.42 and 2.421 GHz | at least -8 dBm | 11.71 dBm | 9.16 dBm | 13.70 dBm | model |
 | model conversion gain against the transistors' | within 1 dB | 0.135 dB | 0.110 dB | 0.154 dB | model, extracted core |
 | failures of the logic bench (test_ctrl with the model, Icarus) | 0 | 0 | | | RTL and model |
@@ -61,7 +61,7 @@ Outside CI, `make iip3-transistors` gave an IIP3 of 9.573 dBm on the transistors
 | `make datasheet COMMIT=... RUN=... PLOT_PYTHON=...` | the datasheet's tables and plots from a sign-off run of kenduo (plots need matplotlib) |
 | `make test` | the README's test command, which `.ci/run` calls after installing the tools: both configurations whole, each followed by its benches' time, with the unit tests running beside them |
 
-In the run of 032f3c6 the benches took 1390 s in kenduo_core and 12132 s in kenduo (conv 4213 s, offset 2986 s, cmfb 1056 s, model 1041 s, test 943 s, agreement 900 s, noise 501 s, powerup 320 s, flow 142 s), summed over corners and samples. A deck run is one ngspice thread, and a command bench is counted by its wall time. The whole of `.ci/run` took 30 min 20 s of wall time on 8 cores, while up to seven other single-thread simulations ran on the same machine for most of that time, so these times are longer than those of a machine that runs CI alone. A second run, in a clean clone of commit 3bde90f under the same kind of load, ended SIGNOFF PASS in both configurations with the same figures, and its unit tests passed; it took 29 min 52 s.
+In the run of 4009fc2 the benches took 793 s in kenduo_core and 6964 s in kenduo (conv 2254 s, offset 1907 s, test 675 s, model 513 s, cmfb 496 s, agreement 417 s, powerup 384 s, noise 220 s, flow 65 s), summed over corners and samples. A deck run is one ngspice thread, and a command bench is counted by its wall time. The whole of `.ci/run` took 19 min 38 s of wall time on 8 cores with no other simulation on the machine. The runs of commits 032f3c6 and 3bde90f, which shared the machine with up to seven other simulations, took 30 min 20 s and 29 min 52 s.
 
 ## Tools
 

@@ -523,4 +523,4 @@ With the circuits of b4ae9e6 the RC offset grew to +0.644 mV at tt. The run deck
 
 The output term (0.11 mV) is therefore the difference between the two outputs' wiring resistance, whichever of them is changed, and commit 711bfb1 removes it by widening OUT_P's track. The gate term does not come from the trees in channel E, whose resistance moves the offset by less than 0.01 mV. The RC netlist holds each gate net's wiring capacitance (126 fF, to VSS and to every other net) as four equal parts on four of the net's nodes. For both gate nets one of these nodes is a finger's gate terminal, about 620 ohm from the port behind that finger's own poly, and it is a finger of xra_n for GRF_N but a finger of xrb_p for GRF_P, so the two nets load different pairs. In the run deck of 711bfb1, moving that part to the collector's midpoint node gives +0.061 mV at tt and +0.056 mV at fast, and moving only its coupling to the four source nets gives +0.426 mV at tt. The remaining RC offset thus comes from where the extracted netlist places the gate nets' capacitance, not from their wiring resistance, and it stays open at +0.530 mV at tt and +0.673 mV at fast against the 0.3 mV target. On commit edec3cd the RC run gives +0.530 mV at tt and +0.689 mV at fast, and its run decks with the terminal's quarter of both gate nets' capacitance moved to the GRF_P and GRF_N ports (every capacitor end on that node, 16 in all) give +0.060 mV at tt and +0.056 mV at fast. On commit fcd4337 (the drawing of bc84044) the RC run gives +0.539 and +0.694 mV, and the same change to its decks +0.083 and +0.085 mV.
 
-``make rc-conv`` ran the conv deck with the RC-extracted core on the circuits and layout of commit b4ae9e6, outside CI. It gave 7.641 dB at tt and 6.039 dB at fast_passives_high, with supply currents of 4.923 and 6.336 mA, where the capacitance-only core gives 5.427 mA at tt in the run of .ci/run on commit 032f3c6. On commit e7df895 (load degeneration 180 ohm, the output track of 711bfb1) it gives 7.642 and 6.098 dB, against 7.651 dB at fast_passives_high with the capacitance-only core. In the run deck at fast_passives_high, the RF gate nets' wiring resistors at a thousandth gave 6.627 dB, and every other net's wiring resistors at a thousandth gave 6.862 dB and 6.685 mA. The gate wiring thus costs 0.59 dB and the stack's wiring 0.82 dB at that crossing, and the 7 dB aimed at there stays open. With the drawing of d3b35bb (more licon cuts on the gate pads, tail feeders on met3, see Series resistance) the same conv_rc run at fast_passives_high (``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0`` at commit 4bc4ac1) gave 6.277 dB and 6.356 mA, and at commit bc84044 it gives 6.283 dB and 6.358 mA, 0.19 dB more than the drawing of 711bfb1, so the 7 dB stays open. At tt the same run on commit fcd4337, which has the drawing of bc84044, gives 7.816 dB and 4.951 mA, against 7.642 dB on e7df895. The RC offset at tt reads +0.539 mV against +0.530 mV, at d3b35bb and at bc84044 alike.
+``make rc-conv`` ran the conv deck with the RC-extracted core on the circuits and layout of commit b4ae9e6, outside CI. It gave 7.641 dB at tt and 6.039 dB at fast_passives_high, with supply currents of 4.923 and 6.336 mA, where the capacitance-only core gives 5.427 mA at tt in the run of .ci/run on commit 032f3c6. On commit e7df895 (load degeneration 180 ohm, the output track of 711bfb1) it gives 7.642 and 6.098 dB, against 7.651 dB at fast_passives_high with the capacitance-only core. In the run deck at fast_passives_high, the RF gate nets' wiring resistors at a thousandth gave 6.627 dB, and every other net's wiring resistors at a thousandth gave 6.862 dB and 6.685 mA. The gate wiring thus costs 0.59 dB and the stack's wiring 0.82 dB at that crossing, and the 7 dB aimed at there stays open. The wanted tone of the run deck of e7df895 at the same crossing, rerun with ngspice with some nets' wiring resistors at a thousandth, gave 6.711 dB with tail_a, tail_b, x_p and x_n, 6.297 dB with the four source nets, 6.224 dB with the LO gate nets and 6.973 dB with every stack net and VSS, against 6.098 dB as extracted. With the drawing of d3b35bb (more licon cuts on the gate pads, tail feeders on met3, see Series resistance) the same conv_rc run at fast_passives_high (``signoff sim long/kenduo_rc.toml conv_rc --corner fast_passives_high --samples 0`` at commit 4bc4ac1) gave 6.277 dB and 6.356 mA, and at commit bc84044 it gives 6.283 dB and 6.358 mA, 0.19 dB more than the drawing of 711bfb1, so the 7 dB stays open. At tt the same run on commit fcd4337, which has the drawing of bc84044, gives 7.816 dB and 4.951 mA, against 7.642 dB on e7df895. The RC offset at tt reads +0.539 mV against +0.530 mV, at d3b35bb and at bc84044 alike.
